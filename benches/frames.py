@@ -83,8 +83,9 @@ def frame(name, n_int, n_conv, base, vrst, idet=0.0):
 def linearity():
     """Five inputs by VRST (no detector current) over a 128-code window near midscale.
 
-    The centre input runs first, in a window of codes 1952-2111; the other four (centre +-24 and
-    +-48 codes) run in a window placed on the centre's code, so that an offset up to the limit
+    The centre input runs first, in a window of codes 1952-2111; the other four (centre -47.3,
+    -23.6, +24.3 and +47.7 codes: spacings that are no whole number of LSB, so that the five codes
+    sample different phases of the quantiser) run in a window placed on the centre's code, so that an offset up to the limit
     keeps them inside. Every window starts its ramp 32 codes above its first code (R3).
     A line code = a + b*ideal is fitted by least squares:
       inl_lsb = max |code - (a + b*ideal)|, gain = b, offset_lsb = (a + b*c) - c at the window centre c.
@@ -93,8 +94,8 @@ def linearity():
     f = frame("c", 20, 160, 1952, VTOP - 2048.5 * LSB)
     rows.append(f)
     base = int(f["word"]) - 96 if f["n_wrt"] >= 1 else 1952
-    for d in (-48, -24, 24, 48):
-        rows.append(frame(f"d{d:+d}", 20, 160, base, VTOP - (2048.5 + d) * LSB))
+    for d in (-47.3, -23.6, 24.3, 47.7):
+        rows.append(frame(f"d{d:+.1f}", 20, 160, base, VTOP - (2048.5 + d) * LSB))
     if any(r["n_wrt"] < 1 for r in rows):
         sys.exit("frames: a linearity frame fired no write pulse")
     xs = [r["ideal"] for r in rows]
@@ -108,8 +109,8 @@ def linearity():
     print(f"inl_lsb = {inl:.4f}")
     print(f"gain = {b:.5f}")
     print(f"offset_lsb = {(a + b * centre) - centre:.3f}")
-    for r in rows:
-        print(f"code_err_{int(round(r['ideal']))} = {r['word'] - r['ideal']:.3f}")
+    for k, r in enumerate(sorted(rows, key=lambda r: r["ideal"])):
+        print(f"code_err_{k + 1} = {r['word'] - r['ideal']:.3f}")
 
 
 def mc_write():

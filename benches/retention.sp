@@ -19,27 +19,7 @@ retention: a word with six 1s held 1 ms and 4 ms at ff 70 C, bus lines opposite 
 .param tb4 = 'tb + 4m'
 .param tend = 'tb4 + 1.4u'
 
-VDDP vddp 0 {vdd}
-VDDC vddc 0 {vdd}
-VDDB vddb 0 {vdd}
-VREFs  vref_s 0 {vdd - vrefdrop}
-RREF   vref_s vref 1k
-VRSTs  vrst_s 0 {vrst_v}
-RRST   vrst_s vrst 1k
-VBDIs  vbdi_s 0 {vbdi}
-RBDI   vbdi_s vbdi 1k
-VABs   vab_s 0 {vab}
-RAB    vab_s vab 1k
-VBCs   vbc_s 0 {vdd - vbcdrop}
-RBC    vbc_s vbc 1k
-VBLs   vbl_s 0 {vbl}
-RBL    vbl_s vbl 1k
-VCLs   vcl_s 0 {vcl}
-RCL    vcl_s vcl 1k
-VBPs   vbp_s 0 {vdd - vbpdrop}
-RBP    vbp_s vbp 1k
-VDETCOM detcom 0 {vdetcom}
-RSH   det detcom 1G
+.include benches/include/kp_sources.spi
 VRAMP ramp 0 {vtop}
 
 * Pixel: held in reset with AZ on and the comparator parked (EN = 0); RLAT clears the latch except
@@ -90,14 +70,7 @@ XG2  g2  kp_gline p=0
 XG1  g1  kp_gline p=1
 XG0  g0  kp_gline p=0
 
-.include netlist/kp_pixel.spice
-.include netlist/kp_column.spice
-XPIX vddp 0 det vbdi vrst rst_n vab ramp vref vbc az ad en rlat force rd
-+ bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11 kp_pixel
-XCOL vddc vddb 0 vbl vcl vbp enw colon
-+ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
-+ bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11
-+ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 kp_column
+.include benches/include/kp_chain.spi
 
 .csparam vdd_c = {vdd}
 .csparam ta1_c = {ta1}
@@ -109,7 +82,7 @@ XCOL vddc vddb 0 vbl vcl vbp enw colon
 run
 let vh = vdd_c/2
 * P, bit 0 first.
-let p = vector(12)
+let p = 0*vector(12)
 let p[1] = 1
 let p[4] = 1
 let p[6] = 1

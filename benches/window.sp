@@ -1,7 +1,7 @@
 window: pixel supply current code by code, ramp from the crossing +60 mV to -60 mV
 * Specification, binding row 2; architecture, benches: window (R1, R2). Midscale input by VRST with
-* no detector current. One frame: its 512-code window (+-62.5 mV of ramp) is centred on code 2000,
-* where the midscale input crosses at tt (its reset step lifts INT about 50 LSB above VRST); the
+* no detector current. One frame: its 512-code window (+-62.5 mV of ramp) is centred on code 2050,
+* where the midscale input crosses at tt (input 2048.5 codes below V_TOP, a few LSB of offset); the
 * 50 mV points stay inside the window for crossings within about +-50 codes of that, and the post
 * script fails the run, saying so, if a crossing falls outside. The deck writes the pixel's supply
 * charge (VDDP only: the column and bus drive have their own sources) and WRT; window_post.py
@@ -10,7 +10,7 @@ window: pixel supply current code by code, ramp from the crossing +60 mV to -60 
 .include benches/include/kp_bias.spi
 .param n_int = 20
 .param n_conv = 512
-.param base = 1744
+.param base = 1794
 .param idet = 0
 .param vrst_v = 'vtop - 2048.5*lsb'
 .include benches/include/kp_frame.spi

@@ -36,8 +36,8 @@ peak = i_code.max()
 print(f"peak_ua = {peak * 1e6:.5f}")
 print(f"i_before_na = {i_code[k_x - span] * 1e9:.4f}")
 print(f"i_after_na = {i_code[k_x + span] * 1e9:.4f}")
-print(f"before_ratio = {i_code[k_x - span] / peak:.5f}")
-print(f"after_ratio = {i_code[k_x + span] / peak:.5f}")
+print(f"before_ratio = {i_code[k_x - span] / peak:.4g}")
+print(f"after_ratio = {i_code[k_x + span] / peak:.4g}")
 # WRT width: first rising to the next falling crossing of VDD/2.
 h = vdd / 2
 up = np.where((wrt[:-1] < h) & (wrt[1:] >= h))[0]

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kp_colbit: one column bit, 22 transistors. Drawn by xschem/gen/gen_colbit.py: edit the generator, not this file.} -400 -700 0 0 0.3 0.3 {}
+T {kp_colbit: one column bit, 22 transistors. Drawn by xschem/gen/kp_colbit.py (make schematics): edit the script, not this file.} -400 -700 0 0 0.3 0.3 {}
 T {ENW = 1: clocked-inverter Gray driver (M1-M8), BUS = VDDB for G = 1, VBL for G = 0; ENW = 0: both stacks off, BUS free.} -400 -670 0 0 0.3 0.3 {}
 T {COLON = 1: current comparator, supplied from COLON itself (a switched rail: drive it from a low-impedance buffer or header).} -400 -640 0 0 0.3 0.3 {}
 T {A 5-transistor OTA with diode loads (M9-M13) compares BUS with VCL and drives the gate GC of the clamp M14: low gain, fast GC,} -400 -610 0 0 0.3 0.3 {}

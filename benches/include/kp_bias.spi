@@ -13,5 +13,5 @@
 .param vab      = 1.15   $ supply of the clamp's inverter: trips INT near 0.3-0.4 V (front end)
 .param vbcdrop  = 1.2    $ crowbar limit bias, VBC = VDD - vbcdrop (comparator)
 .param vbl      = 0.3    $ bus low level, above WRT's low (memory, R7)
-.param vcl      = 0.3    $ column clamp level during the read (column)
+.param vcl      = 0.32   $ column clamp level during the read: VBL + 20 mV, no start-up kick (column)
 .param vbpdrop  = 1.3    $ column unit current bias, VBP = VDD - vbpdrop (column)

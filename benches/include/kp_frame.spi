@@ -16,34 +16,7 @@
 .param tend = 'tpark + 7*tclk'
 .param vw0 = 'vtop - base*lsb'           $ the ramp at the window's first code
 
-* Supplies: the pixel, the column and the Gray-bus drive each have their own source, so that
-* the pixel's current and the conversion energy less the bus drive can be read apart.
-VDDP vddp 0 {vdd}
-VDDC vddc 0 {vdd}
-VDDB vddb 0 {vdd}
-
-* References and biases, each through its source resistance.
-VREFs  vref_s 0 {vdd - vrefdrop}
-RREF   vref_s vref 1k
-VRSTs  vrst_s 0 {vrst_v}
-RRST   vrst_s vrst 1k
-VBDIs  vbdi_s 0 {vbdi}
-RBDI   vbdi_s vbdi 1k
-VABs   vab_s 0 {vab}
-RAB    vab_s vab 1k
-VBCs   vbc_s 0 {vdd - vbcdrop}
-RBC    vbc_s vbc 1k
-VBLs   vbl_s 0 {vbl}
-RBL    vbl_s vbl 1k
-VCLs   vcl_s 0 {vcl}
-RCL    vcl_s vcl 1k
-VBPs   vbp_s 0 {vdd - vbpdrop}
-RBP    vbp_s vbp 1k
-
-* Detector: a current source with a 1 GOhm shunt to DETCOM (architecture).
-VDETCOM detcom 0 {vdetcom}
-IDET  det detcom dc {idet}
-RSH   det detcom 1G
+.include benches/include/kp_sources.spi
 
 * Ramp: holds the window's first level through sample and pedestal, falls one LSB a code through
 * convert, holds its last level through force, returns to V_TOP for park and read.
@@ -51,15 +24,7 @@ VRAMPs ramp_s 0 pwl(0 {vw0} {tconv} {vw0} {tforce} {vw0 - n_conv*lsb}
 + {tpark} {vw0 - n_conv*lsb} {tpark + 20n} {vtop})
 RRAMP  ramp_s ramp 1k
 
-* The pixel and the column (the hand-written levels above the leaves).
-.include netlist/kp_pixel.spice
-.include netlist/kp_column.spice
-XPIX vddp 0 det vbdi vrst rst_n vab ramp vref vbc az ad en rlat force rd
-+ bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11 kp_pixel
-XCOL vddc vddb 0 vbl vcl vbp enw colon
-+ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
-+ bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11
-+ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 kp_column
+.include benches/include/kp_chain.spi
 
 * The sequencer: clock, its own reset (one falling edge), start, and the window's first code.
 VCLK  clk 0 pulse(0 {vdd} 100n 2n 2n 98n 200n)

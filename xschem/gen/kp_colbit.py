@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Draws xschem/kp_colbit.sch (one column bit: Gray driver and current comparator) from the device
-table below. Usage: python3 xschem/gen/gen_colbit.py [OUT.sch]  (default: ../kp_colbit.sch beside
-this folder). Edit the table here, not the schematic; then export as usual (make netlists).
+table below. Usage: python3 xschem/gen/kp_colbit.py OUTDIR  (make schematics writes xschem/).
+Edit the table here, not the schematic; then export as usual (make netlists).
 Each row is one instance, so every matched device gets its own mismatch draw."""
 import os
 import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, '..', 'kp_colbit.sch')
+OUT = os.path.join(sys.argv[1], 'kp_colbit.sch')
 
 # name, model, W, L, D, G, S, B, reason for the size
 DEV = [
@@ -52,7 +51,7 @@ DEV = [
 PORTS = [('iopin', 'VDD'), ('iopin', 'VDDB'), ('iopin', 'VSS'), ('iopin', 'VBL'), ('ipin', 'VCL'), ('ipin', 'VBP'),
          ('ipin', 'G'), ('ipin', 'ENW'), ('ipin', 'COLON'), ('iopin', 'BUS'), ('opin', 'OUT')]
 HEAD = [
-    'kp_colbit: one column bit, %d transistors. Drawn by xschem/gen/gen_colbit.py: edit the generator, not this file.' % len(DEV),
+    'kp_colbit: one column bit, %d transistors. Drawn by xschem/gen/kp_colbit.py (make schematics): edit the script, not this file.' % len(DEV),
     'ENW = 1: clocked-inverter Gray driver (M1-M8), BUS = VDDB for G = 1, VBL for G = 0; ENW = 0: both stacks off, BUS free.',
     'COLON = 1: current comparator, supplied from COLON itself (a switched rail: drive it from a low-impedance buffer or header).',
     'A 5-transistor OTA with diode loads (M9-M13) compares BUS with VCL and drives the gate GC of the clamp M14: low gain, fast GC,',
@@ -64,10 +63,6 @@ HEAD = [
 
 
 def write(dev=DEV, out=OUT, head=HEAD):
-    ovr = os.environ.get('KP_COLBIT_WL', '')   # sizing trials only: KP_COLBIT_WL='M13=0.42,8;M17=1,1.5' (W,L)
-    if ovr:
-        o2 = dict((k, v.split(',')) for k, v in (p.split('=') for p in ovr.split(';')))
-        dev = [(r[0], r[1], float(o2[r[0]][0]), float(o2[r[0]][1])) + tuple(r[4:]) if r[0] in o2 else r for r in dev]
     o = ['v {xschem version=3.4.6 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
     for k, h in enumerate(head):
         o.append('T {%s} -400 %d 0 0 0.3 0.3 {}' % (h, -700 + 30 * k))

@@ -1,0 +1,12 @@
+* Kaipix bench chain: the pixel and the column on the bench's nodes, included by kp_frame.spi and
+* by the retention deck.
+* The pixel and the column (the hand-written levels above the leaves).
+.include netlist/kp_pixel.spice
+.include netlist/kp_column.spice
+XPIX vddp 0 det vbdi vrst rst_n vab ramp vref vbc az ad en rlat force rd
++ bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11 kp_pixel
+XCOL vddc vddb 0 vbl vcl vbp enw colon
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
++ bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11
++ out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 kp_column
+

@@ -28,6 +28,13 @@ lists the block alone.
    from VX: a 16 LSB crossing error at tt that grew with crossing time. Fix: gmin = 1e-15 for every
    bench (signoff/kaipix.toml, [spice] options).
 
+6a. **The reset pfet could not set a mid-range input.** The linearity bench sets its inputs by VRST
+   (0.93-0.96 V), and a pfet_01v8 with its gate at 0 V has only 0.95 V of Vsg there against a
+   threshold of 0.9-1.0 V: after the 2 us reset INT was 10-71 mV short of VRST (tt to sf), so the
+   five inputs came out compressed and uneven (first linearity run, tt). Fix: pfet_01v8_lvt W 0.42 /
+   L 0.35; INT settles within 6 uV of 0.95 V at every corner (benches/unit/front_reset.sp, five
+   corners). Off, its gate sits at VDD, above its source, so the lvt device adds no leakage.
+
 ## Comparator (kp_comp)
 
 6. **A 0.75 V drop from VDD to VREF starved the first stage** (2.8 nA at tt, picoamps at ss): the
@@ -66,7 +73,24 @@ lists the block alone.
     ff 70 C (write device off at Vgs = -0.3 V: 0.01 pA channel, 0.06 pA junction). Fix: gmin 1e-15.
 18. **The first-cut column comparator failed mismatch**: tt, 30 seeds, 2 of 30 read '0' as '1'; the
     reference spread 0.03-0.79 uA, because the threshold was a small difference of two large copies
-    of the standing current. (Second cut: see below.)
+    of the standing current. Fix, the second cut: a regulated clamp (an OTA holding BUS at VCL
+    through a common-gate lvt nfet), a 0.2 uA keep-alive, and a decision that sets the bit current
+    against one small reference (about 0.3 uA at tt) instead of a difference of two large currents;
+    22 devices instead of 49. No wrong read in 30 seeds at any of the five corners (mem_rw_mc,
+    20 us hold), the weakest '1' at 3.06 times the reference (ss).
+19a. **A low-Vt OTA input pair left no headroom**: the tail sat only 0.44 V above BUS, so the clamp's
+    gate could not rise far enough and a '1' pulled the bus down 110 mV. Fix: regular-Vt pair in its
+    own well, tied to the tail.
+19b. **Without a standing current the clamp switched off while idle**, so a '1' first had to lift its
+    gate about 0.8 V and the bus dipped 50-77 mV. Fix: the 0.2 uA keep-alive sink.
+19c. **Start-up kick at COLON rise**: the clamp gate overshot, lifted the line above VCL and cut the
+    clamp off before RD. Fix: VCL = VBL + 20 mV (0.32 V) with the keep-alive.
+19d. **A mirror-loaded OTA rang** (two slow poles, the clamp gate and the 1.5 pF line): 85-160 mV
+    swings. Fix: a diode load on the bus side, low gain and a fast clamp gate, so the line is the
+    loop's only slow pole; its device at L = 16 um keeps the gate's ceiling high enough at sf
+    (L = 2-4 um gave 80-130 mV swings).
+19e. **A 0.4 uA keep-alive made the threshold a difference of comparable currents** again: 1 wrong
+    read of 30 at ss and at sf. Fix: back to 0.2 uA.
 
 ## Benches and logic
 
@@ -78,5 +102,11 @@ lists the block alone.
     ge, le, eq in every control script.
 21. **A whole frame ran at 29 ms a time point** (about 44 points a code, 680 transistors of which 588
     were the twelve first-cut column bits). XSPICE's bridges cut TRTOL to 1; xtrtol = 7 restores the
-    usual value (124 s against 197 s for the same frame); bypass saves 12 %. The column bit's device
-    count is the main lever (second cut).
+    usual value (124 s against 197 s for the same 256-code frame). The second-cut column bit (22
+    devices) halved the time of a frame again.
+22. **Device bypass broke charge conservation on VX.** With ngspice's bypass on (12 % faster), the
+    floating VX drifted against the ramp: codes ran 6-20 LSB late, growing with the time spent in
+    the window, which showed as a gain of 1.2 in the first linearity run (tt). Devices skipped on
+    small voltage changes keep stale charges. Fix: bypass off; the same frame then reads 1.8 LSB
+    above its ideal with reltol 1e-3, 1e-4 or 1e-5 alike (a 72-code frame at tt, run by hand from the
+    linearity bench's frame deck).
