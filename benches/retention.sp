@@ -8,6 +8,7 @@ retention: a word with six 1s held 1 ms and 4 ms at ff 70 C, bus lines opposite 
 * end of cycle 4) that differ from P; errors_1ms and errors_4ms add parts A and B.
 .include benches/include/kp_bias.spi
 .param vrst_v = 'vtop - ped'
+.param idet = 0                 $ no detector current: the pixel is held in reset
 * P = 1010 1101 0010 (BUS11 .. BUS0): six 1s.
 .param tw = 0.6u                $ FORCE: the write
 .param ta = 1.2u                $ hold A starts (lines opposite)

@@ -28,7 +28,7 @@ lists the block alone.
    from VX: a 16 LSB crossing error at tt that grew with crossing time. Fix: gmin = 1e-15 for every
    bench (signoff/kaipix.toml, [spice] options).
 
-6a. **The reset pfet could not set a mid-range input.** The linearity bench sets its inputs by VRST
+6. **The reset pfet could not set a mid-range input.** The linearity bench sets its inputs by VRST
    (0.93-0.96 V), and a pfet_01v8 with its gate at 0 V has only 0.95 V of Vsg there against a
    threshold of 0.9-1.0 V: after the 2 us reset INT was 10-71 mV short of VRST (tt to sf), so the
    five inputs came out compressed and uneven (first linearity run, tt). Fix: pfet_01v8_lvt W 0.42 /
@@ -37,22 +37,22 @@ lists the block alone.
 
 ## Comparator (kp_comp)
 
-6. **A 0.75 V drop from VDD to VREF starved the first stage** (2.8 nA at tt, picoamps at ss): the
+7. **A 0.75 V drop from VDD to VREF starved the first stage** (2.8 nA at tt, picoamps at ss): the
    pfet_01v8 threshold is 0.9-1.0 V at these currents. Fix: VREF = VDD - 1.2 V (comp_window).
-7. **A false current after firing** came from trapezoidal ringing (+-6 uA on VDD, +-20 mV on logic
+8. **A false current after firing** came from trapezoidal ringing (+-6 uA on VDD, +-20 mV on logic
    nodes). Fix: method = gear in every bench.
-8. **Crossing delay 2.2 us at tt** (the offset budget allows about 1.6 us at ss, R9): the second
+9. **Crossing delay 2.2 us at tt** (the offset budget allows about 1.6 us at ss, R9): the second
    stage tripped 0.3 V above the first stage's balance point. Fix: lvt pull-down M7, a smaller M6,
    a wider tail; 0.88 us tt, 1.19 us ss, 1.34 us sf (comp_window). A wider M7 made it slower (the
    load on S1 outweighed the lower trip) and was reverted.
-9. **Offset sigma 2.98 mV** with a 5/3 pair and 0.6/8 mirror (limit 2.5 mV). Fix: pair 6/3, mirror
+10. **Offset sigma 2.98 mV** with a 5/3 pair and 0.6/8 mirror (limit 2.5 mV). Fix: pair 6/3, mirror
    0.6/16: 2.32 mV tt, 2.35 mV ss (comp_offset, 30 seeds).
-10. **25-90 nA idle at ff and fs 70 C** from L = 0.15 um logic at Vgs = 0. Fix: L = 0.35 um logic
+11. **25-90 nA idle at ff and fs 70 C** from L = 0.15 um logic at Vgs = 0. Fix: L = 0.35 um logic
     and driver, L = 0.5 um tail cut: 1.6-1.7 nA with EN = 0 (comp_window).
-11. **The charge on VX at auto-zero depended on the offset's sign.** With EN = 1 and AZ on, the
+12. **The charge on VX at auto-zero depended on the offset's sign.** With EN = 1 and AZ on, the
     offset drove S1 to either rail, so M1's gate charge at auto-zero differed from that at the
     crossing (decision sigma 4.39 mV at INT, ss). Fix: RLAT also holds S1 low (MK1B): 2.84 mV.
-12. **A bright pixel could fire at once after AD rose** (second review, case 1): with the tail cut
+13. **A bright pixel could fire at once after AD rose** (second review, case 1): with the tail cut
     off by VX far above VREF, nothing restored a stage output left near trip. Fix: kp_seq pulls EN
     low in pedestal cycle 1 (both outputs parked) and keeps RLAT high until pedestal cycle 4; the
     first-stage output is held low by its mirror device while the tail is off, and comp_hold shows
@@ -60,53 +60,83 @@ lists the block alone.
 
 ## Memory (kp_mem) and column bit (kp_colbit)
 
-13. **The column reference from VBP = VDD - 0.75 V gave nanoamps** (|Vt| of the narrow pfet is about
+14. **The column reference from VBP = VDD - 0.75 V gave nanoamps** (|Vt| of the narrow pfet is about
     1 V) and the bus collapsed. Fix: VBP = VDD - 1.3 V, which also narrows the unit current's spread
     over corners to about 2.3 times (mem_rw).
-14. **The first clamp, an amplifier with diode loads, failed**: slow start-up and +-50 mV offsets over
+15. **The first clamp, an amplifier with diode loads, failed**: slow start-up and +-50 mV offsets over
     corners, 60-120 mV of bus swing at sf. Fix in the first cut: a replica-biased source-follower clamp
     with a standing bus sink.
-15. **An nfet W 0.42 / L 20 um aborted the ss run** (BSIM4: Pclm negative). Fix: no device that long.
-16. **A mirror of unequal device widths was 40 % off** and every '0' read as '1'. Fix: identical unit
+16. **An nfet W 0.42 / L 20 um aborted the ss run** (BSIM4: Pclm negative). Fix: no device that long.
+17. **A mirror of unequal device widths was 40 % off** and every '0' read as '1'. Fix: identical unit
     fingers, each its own instance (own mismatch draw).
-17. **Retention droop in simulation was mostly gmin**: about 1.2 pA against 0.07 pA of real leakage at
+18. **Retention droop in simulation was mostly gmin**: about 1.2 pA against 0.07 pA of real leakage at
     ff 70 C (write device off at Vgs = -0.3 V: 0.01 pA channel, 0.06 pA junction). Fix: gmin 1e-15.
-18. **The first-cut column comparator failed mismatch**: tt, 30 seeds, 2 of 30 read '0' as '1'; the
+19. **The first-cut column comparator failed mismatch**: tt, 30 seeds, 2 of 30 read '0' as '1'; the
     reference spread 0.03-0.79 uA, because the threshold was a small difference of two large copies
     of the standing current. Fix, the second cut: a regulated clamp (an OTA holding BUS at VCL
     through a common-gate lvt nfet), a 0.2 uA keep-alive, and a decision that sets the bit current
     against one small reference (about 0.3 uA at tt) instead of a difference of two large currents;
     22 devices instead of 49. No wrong read in 30 seeds at any of the five corners (mem_rw_mc,
     20 us hold), the weakest '1' at 3.06 times the reference (ss).
-19a. **A low-Vt OTA input pair left no headroom**: the tail sat only 0.44 V above BUS, so the clamp's
+20. **A low-Vt OTA input pair left no headroom**: the tail sat only 0.44 V above BUS, so the clamp's
     gate could not rise far enough and a '1' pulled the bus down 110 mV. Fix: regular-Vt pair in its
     own well, tied to the tail.
-19b. **Without a standing current the clamp switched off while idle**, so a '1' first had to lift its
+21. **Without a standing current the clamp switched off while idle**, so a '1' first had to lift its
     gate about 0.8 V and the bus dipped 50-77 mV. Fix: the 0.2 uA keep-alive sink.
-19c. **Start-up kick at COLON rise**: the clamp gate overshot, lifted the line above VCL and cut the
+22. **Start-up kick at COLON rise**: the clamp gate overshot, lifted the line above VCL and cut the
     clamp off before RD. Fix: VCL = VBL + 20 mV (0.32 V) with the keep-alive.
-19d. **A mirror-loaded OTA rang** (two slow poles, the clamp gate and the 1.5 pF line): 85-160 mV
+23. **A mirror-loaded OTA rang** (two slow poles, the clamp gate and the 1.5 pF line): 85-160 mV
     swings. Fix: a diode load on the bus side, low gain and a fast clamp gate, so the line is the
     loop's only slow pole; its device at L = 16 um keeps the gate's ceiling high enough at sf
     (L = 2-4 um gave 80-130 mV swings).
-19e. **A 0.4 uA keep-alive made the threshold a difference of comparable currents** again: 1 wrong
+24. **A 0.4 uA keep-alive made the threshold a difference of comparable currents** again: 1 wrong
     read of 30 at ss and at sf. Fix: back to 0.2 uA.
 
 ## Benches and logic
 
-19. **d_cosim carries at most 32 bits a Verilog port.** A 34-bit output vector hung the Icarus bridge
+25. **d_cosim carries at most 32 bits a Verilog port.** A 34-bit output vector hung the Icarus bridge
     and lost its top bit through Verilator (probe decks with known patterns). Fix: kp_seq_cosim has
     one 27-bit input port and two output ports (21 and 13 bits), listed as one output node list;
     nodes go MSB first.
-20. **ngspice's control language took `>` as a redirection**, so comparisons wrote files. Fix: gt, lt,
+26. **ngspice's control language took `>` as a redirection**, so comparisons wrote files. Fix: gt, lt,
     ge, le, eq in every control script.
-21. **A whole frame ran at 29 ms a time point** (about 44 points a code, 680 transistors of which 588
+27. **A whole frame ran at 29 ms a time point** (about 44 points a code, 680 transistors of which 588
     were the twelve first-cut column bits). XSPICE's bridges cut TRTOL to 1; xtrtol = 7 restores the
     usual value (124 s against 197 s for the same 256-code frame). The second-cut column bit (22
     devices) halved the time of a frame again.
-22. **Device bypass broke charge conservation on VX.** With ngspice's bypass on (12 % faster), the
+28. **Device bypass broke charge conservation on VX.** With ngspice's bypass on (12 % faster), the
     floating VX drifted against the ramp: codes ran 6-20 LSB late, growing with the time spent in
     the window, which showed as a gain of 1.2 in the first linearity run (tt). Devices skipped on
     small voltage changes keep stale charges. Fix: bypass off; the same frame then reads 1.8 LSB
     above its ideal with reltol 1e-3, 1e-4 or 1e-5 alike (a 72-code frame at tt, run by hand from the
     linearity bench's frame deck).
+29. **d_cosim did not survive an ngspice `reset`**: the Icarus bridge came back with no ports
+    ("co-simulator input counts: 27/0") and every later frame of a multi-frame deck measured nothing
+    (first linearity run). Fix: linearity and mc_write are command benches (benches/frames.py) that
+    run each frame as its own ngspice run, all including signoff's header and cells, so a sample keeps
+    its mismatch draw.
+30. **`source` of a control script loaded it as a new circuit**, so a later `alterparam` found no
+    parameters. Fix: the frame measurements are control lines that the decks `.include` inside their
+    .control block (signoff writes them in place; frames.py does the same).
+31. **Linearity inputs a whole number of LSB apart hid the quantiser**: all five codes sat at the same
+    phase of a code and the fit's residue read 0.004 LSB at every corner (signoff run of the linearity bench, five corners, before this fix). Fix: the
+    four outer inputs sit -47.3, -23.6, +24.3 and +47.7 LSB from the centre.
+
+32. **The retention deck lost its detector parameter** when the bench sources moved into one shared
+    file (kp_sources.spi holds the detector's source): ngspice stopped on an undefined idet in the
+    first clean-clone run of make test. Fix: the deck sets idet = 0 (its pixel sits in reset); rerun
+    alone at ff: 0 bits wrong after 1 ms and 4 ms.
+
+## Open problems (not failures yet; each is on the list of the issue's closing note)
+
+- A full `make test` takes about 75-85 minutes on 8 cores, against the first issue's 40-minute aim:
+  typ's four whole-ramp frames (about 4,400 codes each at some 0.5 s a code with 8 runs at once)
+  are the critical path (signoff/pending: ci_time).
+- The column comparators draw their supply from COLON (40-80 uA for twelve bits while reading): the
+  column level needs a header device driven from COLON before the column is laid out.
+- A firing pixel kicks VREF by 0.7-2 mV (3.9 mV in the worst ss mismatch sample) through its 1 kOhm
+  source: to check with a column of pixels sharing VREF.
+- A stored '0' rises about 60 mV when its bus line steps from VBL to VDDB (coupling through the write
+  device): harmless at 0.33 V against the read's threshold, but to check after extraction.
+- The clamp loop lets INT dip to 0.26 V (ss) and 0.23 V (sf) on the way down at ten times full scale
+  before it settles above 0.33 V.
