@@ -127,11 +127,17 @@ lists the block alone.
     first clean-clone run of make test. Fix: the deck sets idet = 0 (its pixel sits in reset); rerun
     alone at ff: 0 bits wrong after 1 ms and 4 ms.
 
+33. **The d_cosim bridge voids a frame now and then**: two of the thirty FPN seeds of the clean-clone
+    run printed "time reversal in Icarus Shim VPI" (a time step rejected after the Icarus side had
+    moved on) and signoff set them aside. XSPICE lowers TRTOL to 1 when A devices are present; the
+    project's xtrtol = 7 (needed for CI's time) makes such rejections likelier. Open: the FPN row
+    stays on signoff/pending; the 30 codes printed give 11.2 LSB (sigma).
+
 ## Open problems (not failures yet; each is on the list of the issue's closing note)
 
-- A full `make test` takes about 75-85 minutes on 8 cores, against the first issue's 40-minute aim:
-  typ's four whole-ramp frames (about 4,400 codes each at some 0.5 s a code with 8 runs at once)
-  are the critical path (signoff/pending: ci_time).
+- A full `make test` took 83 minutes on 8 cores (clean clone, 2026-12-19), against the first issue's
+  40-minute aim: typ's four whole-ramp frames (about 4,400 codes each) are the critical path
+  (signoff/pending: ci_time).
 - The column comparators draw their supply from COLON (40-80 uA for twelve bits while reading): the
   column level needs a header device driven from COLON before the column is laid out.
 - A firing pixel kicks VREF by 0.7-2 mV (3.9 mV in the worst ss mismatch sample) through its 1 kOhm
