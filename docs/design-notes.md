@@ -130,8 +130,11 @@ lists the block alone.
 33. **The d_cosim bridge voids a frame now and then**: two of the thirty FPN seeds of the clean-clone
     run printed "time reversal in Icarus Shim VPI" (a time step rejected after the Icarus side had
     moved on) and signoff set them aside. XSPICE lowers TRTOL to 1 when A devices are present; the
-    project's xtrtol = 7 (needed for CI's time) makes such rejections likelier. Open: the FPN row
-    stays on signoff/pending; the 30 codes printed give 11.2 LSB (sigma).
+    project's xtrtol = 7 (needed for CI's time) makes such rejections likelier. Tried: xtrtol = 1
+    in the FPN deck's control block; 8 seeds ran clean, but the deck then ran about three times as
+    long (some 34 minutes for 30 seeds on 8 cores), too long for CI, and the run was stopped before
+    seeds 24 and 26; reverted. Open: the FPN row stays on signoff/pending; the 30 codes printed give
+    11.2 LSB (sigma).
 
 ## Open problems (not failures yet; each is on the list of the issue's closing note)
 
