@@ -4,7 +4,7 @@ bright: a bright pixel (swing 0.8 V) must write its own code, not Gray 0 (second
 * kp_seq parks both outputs (EN low in pedestal cycle 1) and holds RLAT until pedestal cycle 4.
 * The input is set by VRST (0.8 V below V_TOP, no detector current); a 160-code frame from code
 * 3181 (96 codes above the input) covers the crossing. Prints code_err_lsb (word less the ideal),
-* n_wrt and w1_conv (1 if the one pulse rose in convert).
+* one_conv (1 if exactly one pulse fired and it rose in convert), code and ideal.
 .include benches/include/kp_bias.spi
 .param n_int = 20
 .param n_conv = 160

@@ -85,8 +85,8 @@ def linearity():
 
     The centre input runs first, in a window of codes 1952-2111; the other four (centre -47.3,
     -23.6, +24.3 and +47.7 codes: spacings that are no whole number of LSB, so that the five codes
-    sample different phases of the quantiser) run in a window placed on the centre's code, so that an offset up to the limit
-    keeps them inside. Every window starts its ramp 32 codes above its first code (R3).
+    sample different phases of the quantiser) run in a window placed on the centre's code, so that
+    an offset up to the limit keeps them inside. Every window starts its ramp 32 codes above its first code (R3).
     A line code = a + b*ideal is fitted by least squares:
       inl_lsb = max |code - (a + b*ideal)|, gain = b, offset_lsb = (a + b*c) - c at the window centre c.
     """
