@@ -22,6 +22,11 @@ module kp_seq #(
 );
   typedef enum logic [3:0] {S_IDLE, S_RESET, S_INT, S_SAMPLE, S_PED, S_CONV, S_FORCE, S_PARK,
                             S_READ, S_DONE} state_t;
+  // Cycles that the comparator is on before AZ opens. Parked, its tail node NT drifts down by an
+  // amount that depends on how long it was parked (0 V after power-up); from 0 V it settles within
+  // 10 mV in about 0.5 us on the extracted core (sf), and any motion of NT after AZ opens couples
+  // into VX through the input device's gate.
+  localparam int EN_LEAD = 8;
   state_t      st;
   logic [12:0] cnt;      // cycle count within a phase
   logic [11:0] code;     // binary code on the bus during convert (base + cycle)
@@ -109,7 +114,7 @@ module kp_seq #(
         S_RESET: ;
         S_INT: begin
           px_rst_n <= 1'b1;
-          en <= (cnt_n >= 13'(N_INT - 2));          // comparator on before AZ opens
+          en <= (cnt_n >= 13'(N_INT - EN_LEAD));    // comparator on before AZ opens
         end
         S_SAMPLE: begin
           px_rst_n <= 1'b1; az <= 1'b0; en <= 1'b1;
