@@ -68,6 +68,12 @@ def frame_figures(rows, root):
 
 if __name__ == "__main__":
     d = os.environ.get("SIGNOFF_DIR", ".")
+    # A transient operating point leaves kp_seq's lines unknown (half VDD) for the whole run.
+    log = os.path.join(d, "run.log")
+    if not os.path.exists(log):
+        sys.exit(f"frame_post: no {log}")
+    if "Transient op started" in open(log).read():
+        sys.exit(f"frame_post: no operating point in {log}, only a transient one")
     figs = frame_figures(read_meta(os.path.join(d, "frame_meta.dat")), os.getcwd())[-1]
     for k, v in figs.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")

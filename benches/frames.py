@@ -132,6 +132,9 @@ def run(name, n_int, n_conv, frames):
     if re.search(rf"^Error: (?!measure\s+{searches}\b)", text, re.M) or "failed!" in re.sub(
             rf"meas tran {searches} .*failed!", "", text):
         sys.exit(f"frames: ngspice reported an error on {name}; see {fdir}/frame.log")
+    # A transient operating point leaves kp_seq's lines unknown (half VDD) for the whole run.
+    if "Transient op started" in text:
+        sys.exit(f"frames: no operating point on {name}, only a transient one; see {fdir}/frame.log")
     rows = frame_post.read_meta(meta)
     if len(rows) != len(frames):
         sys.exit(f"frames: {name} measured {len(rows)} of {len(frames)} frames")

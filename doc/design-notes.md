@@ -257,6 +257,17 @@ goes below 0 V there and at ss_rc_low (note 39).
 | pixel | window: before_ratio (row at most 0.1) | 0.077 | 0.066 | 0.061 | 0.061 | 0.055 |
 | pixel | overrange: code (row 4095), one pulse in force | 4095 | 4095 | 4095 | 4095 | 4095 |
 
+## Extracted core joined
+
+52. **The first frame after power-up read 56-150 LSB high at sf on the extracted core.** Parked, the
+    comparator's tail node NT has no DC path and sinks to whatever the park leaves (0.04 V at the
+    operating point, 1.24 V after a frame, lower after a long integration). The extraction adds the
+    input pair's well (14.5 fF to VSS) to NT, and from 0 V NT then took 0.49 us to settle within
+    10 mV at sf: with EN on only two cycles before AZ opened, NT was still rising by 0.26 V as AZ
+    opened and pushed VX up 50 mV through the input device's gate (dark, sf: the pixel never
+    crossed in its window). Fix: kp_seq turns EN on eight cycles (1.6 us) before AZ opens, so NT
+    settles from any parked level first (dark, sf, extracted: 7.1 LSB, one pulse).
+
 ## Open problems
 
 - The drawn core is 40.4 x 44.2 um against a 30 x 30 um plan (signoff/pending).
@@ -267,5 +278,3 @@ goes below 0 V there and at ss_rc_low (note 39).
 - The clamp's first dip reaches about 0 V at ten times full scale and -0.16 V at a hundred times
   before INT settles (note 39), and at ff_cold its level after 50 us is 0.299 V against the 0.3 V
   target (crossed corners).
-- The extracted core misses write_once at ss (28 of 30) and its first frame after the operating
-  point reads 56-150 LSB high at sf; the pixel rows stay on the schematic leaves (signoff/pending).
