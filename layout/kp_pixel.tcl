@@ -15,7 +15,8 @@ proc sq {layer x y wx {wy ""}} {
 # vias with their metal pads; the pads are longer along the wire they join
 proc mcon {x y} { sq li $x $y 0.29; sq m1 $x $y 0.29; sq mcon $x $y 0.17 }
 proc via1 {x y} { sq m1 $x $y 0.26 0.32; sq m2 $x $y 0.32 0.26; sq via1 $x $y 0.26 }
-proc via2 {x y} { sq m2 $x $y 0.37; sq m3 $x $y 0.37; sq via2 $x $y 0.28 }
+proc via1h {x y} { sq m1 $x $y 0.32 0.26; sq m2 $x $y 0.32 0.26; sq via1 $x $y 0.26 }
+proc via2 {x y} { sq m2 $x $y 0.37 0.28; sq m3 $x $y 0.37; sq via2 $x $y 0.28 }
 proc via3 {x y} { sq m3 $x $y 0.38; sq m4 $x $y 0.38; sq via3 $x $y 0.32 }
 
 proc hw {layer y x1 x2 w} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
@@ -77,7 +78,8 @@ proc pin {name key} { global P; return [dict get $P($name) $key] }
 
 # kp_mem: twelve 3T bits stacked, BUS0 at the bottom
 # each bit: write device, storage device (gate below), read device
-set mem_pitch 1.95
+set mem_pitch 1.3
+set mem_strap 0.61
 set mem_xs 4.2
 set mem_xr 8.6
 set mem_right 10.4
@@ -92,25 +94,36 @@ for {set i 0} {$i < 12} {incr i} {
     via1 [pin W$i a] $ym
     via1 [pin R$i b] $ym
     hw m2 $ym [pin W$i a] $mem_right 0.26
-    # storage node: write device to the storage gate, under the source
-    vw m1 [pin W$i b] [expr {$b + 0.1}] [expr {$b - 0.39}] 0.23
-    hw m1 [pin S$i gy] [expr {[pin W$i b] - 0.115}] [expr {$mem_xs - 2.5}] 0.23
+    # storage node: write device to the storage gate, under the source; the drop sits right of
+    # the contact's centre to keep clear of the write gate pad of the bit below
+    vw m1 [expr {[pin W$i b] + 0.1}] [expr {$b + 0.1}] [expr {$b - 0.39}] 0.23
+    hw m1 [pin S$i gy] [expr {[pin W$i b] - 0.015}] [expr {$mem_xs - 2.5}] 0.23
     # read node
     hw m1 $ym [pin S$i b] [pin R$i a] 0.23
-    # storage source to the row's tap
-    vw li [pin S$i a] [expr {$b + 0.1}] [expr {$b + 1.26}] 0.17
-    r psubdiff -1.55 [expr {$b + 1.03}] 9.75 [expr {$b + 1.32}]
-    r psubdiffcont -1.43 [expr {$b + 1.09}] 9.63 [expr {$b + 1.26}]
-    r li -1.51 [expr {$b + 1.09}] 9.71 [expr {$b + 1.26}]
-    mcon -1.2 [expr {$b + 1.175}]
+    # storage source to the VSS line in metal2 above the bus line
+    set yv [expr {$b + $mem_strap}]
+    vw m1 [pin S$i a] [expr {$b + 0.1}] $yv 0.23
+    via1 [pin S$i a] $yv
+    hw m2 $yv -1.2 [pin S$i a] 0.26
+    via1 -1.2 $yv
 }
 set mem_top [expr {12 * $mem_pitch}]
-vw m1 0 -0.8 [expr {$mem_top + 0.3}] 0.2
-vw m1 $mem_xr -0.8 [expr {$mem_top + 0.3}] 0.2
-vw m1 -1.2 -0.8 [expr {$mem_top + 0.3}] 0.3
-# a VSS line over the top bit keeps the bus off C_S above
-via1 -1.2 [expr {$mem_top - 0.1}]
-hw m2 [expr {$mem_top - 0.1}] -1.2 $mem_right 0.26
+# substrate taps below the first bit and above the last
+foreach y [list -0.75 [expr {$mem_top - $mem_pitch + 1.175}]] {
+    r psubdiff -1.55 [expr {$y - 0.145}] 9.75 [expr {$y + 0.145}]
+    r psubdiffcont -1.43 [expr {$y - 0.085}] 9.63 [expr {$y + 0.085}]
+    r li -1.51 [expr {$y - 0.085}] 9.71 [expr {$y + 0.085}]
+    mcon -1.2 $y
+}
+vw m1 0 -0.76 [expr {$mem_top + 0.02}] 0.2
+vw m1 $mem_xr -0.78 [expr {$mem_top + 0.02}] 0.2
+vw m1 -1.2 -0.9 [expr {$mem_top + 0.02}] 0.3
+# a VSS line over the top bit and a metal3 roof over the top two keep the bus off C_S above
+set mem_cover [expr {$mem_top - $mem_pitch + 1.1}]
+via1 -1.2 $mem_cover
+hw m2 $mem_cover -1.2 $mem_right 0.26
+via2 -0.9 $mem_cover
+r m3 -1.2 [expr {$mem_top - 2 * $mem_pitch}] $mem_right [expr {$mem_cover + 0.185}]
 
 # rows of devices between channels of horizontal metal2 tracks;
 # a row with pads on top sends its gates up and its diffusions down, a flipped row the reverse
@@ -126,11 +139,12 @@ proc extent {orient devs} {
     return [expr {$orient eq "top" ? [list $e 0.64] : [list 0.64 $e]}]
 }
 
-proc row {id orient ytop body devs} {
+proc row {id orient ytop body devs {strap ""}} {
     global R pins
     lassign [extent $orient $devs] up down
     set line [expr {$ytop - $up}]
     set xs {}
+    set straps {}
     foreach d $devs {
         lassign $d name model w l x nets owner
         if {$orient eq "top"} {
@@ -143,8 +157,14 @@ proc row {id orient ytop body devs} {
         lassign $nets na ng nb
         set gs [expr {$orient eq "top" ? "up" : "down"}]
         set ss [expr {$orient eq "top" ? "down" : "up"}]
-        lappend pins [list $na [pin $name a] $sd $ss $id]
-        lappend pins [list $nb [pin $name b] $sd $ss $id]
+        foreach n [list $na $nb] k {a b} {
+            if {"$name $k" in $::manual} continue
+            if {$strap ne "" && $n eq $body} {
+                lappend straps [pin $name $k] $sd
+            } else {
+                lappend pins [list $n [pin $name $k] $sd $ss $id]
+            }
+        }
         lappend pins [list $ng $x [pin $name gy] $gs $id]
         lappend xs [expr {$x - $l / 2.0 - 0.29}] [expr {$x + $l / 2.0 + 0.29}]
     }
@@ -156,7 +176,11 @@ proc row {id orient ytop body devs} {
     r [expr {$p ? "nsubdiffcont" : "psubdiffcont"}] [expr {$x1 + 0.12}] [expr {$ty - 0.085}] [expr {$x2 - 0.12}] [expr {$ty + 0.085}]
     r li [expr {$x1 + 0.04}] [expr {$ty - 0.085}] [expr {$x2 - 0.04}] [expr {$ty + 0.085}]
     mcon [expr {$x1 + 0.2}] $ty
-    lappend pins [list $body [expr {$x1 + 0.2}] $ty [expr {$orient eq "top" ? "down" : "up"}] $id]
+    if {$strap eq ""} {
+        lappend pins [list $body [expr {$x1 + 0.2}] $ty [expr {$orient eq "top" ? "down" : "up"}] $id]
+    }
+    # a strapped row joins its body-net diffusions to its tap in local interconnect
+    foreach {x y} $straps { vw li $x $y $ty 0.17 }
     if {$p} {
         set cells [list $::home]
         foreach d $devs {
@@ -174,7 +198,14 @@ proc row {id orient ytop body devs} {
     return [expr {$line - $down}]
 }
 
-# a stack from the top: channels (nets top to bottom) and rows between them
+# VX and INT keep the wider pitch to the tracks beside them
+proc quiet {a b} {
+    foreach n [concat $a $b] { if {$n in {VX INT}} { return 1 } }
+    return 0
+}
+
+# a stack from the top: channels (nets top to bottom) and rows between them;
+# a wide channel keeps 0.47 um pitch and 0.36 um edges throughout
 proc stack {ytop items} {
     global C R pins order
     set pins {}
@@ -183,18 +214,23 @@ proc stack {ytop items} {
     foreach it $items {
         set kind [lindex $it 0]
         if {$kind eq "chan"} {
-            lassign $it kind id nets
-            set y [expr {$y - 0.36}]
+            lassign $it kind id nets wide
+            set edge [expr {$wide ne "" ? 0.36 : 0.3}]
+            set y [expr {$y - $edge}]
             set ys {}
+            set last {}
             foreach t $nets {
+                if {$last ne ""} {
+                    set y [expr {$y - ($wide ne "" || [quiet $last $t] ? 0.47 : 0.42)}]
+                }
                 foreach n $t { dict set ys $n $y }
-                set y [expr {$y - 0.47}]
+                set last $t
             }
-            set y [expr {$y + 0.47 - 0.36}]
+            set y [expr {$y - $edge}]
             set C($id) $ys
         } else {
-            lassign $it kind id orient body devs
-            set y [row $id $orient $y $body $devs]
+            lassign $it kind id orient body devs strap
+            set y [row $id $orient $y $body $devs $strap]
         }
         lappend order $id
     }
@@ -235,17 +271,17 @@ proc wire_stack {columns} {
             foreach o $list {
                 lassign $o onet ox oy oty
                 if {$onet eq $net || abs($ox - $x) >= 0.42} continue
-                set lo [expr {min($y, $ty) - 0.16}]; set hi [expr {max($y, $ty) + 0.16}]
-                set olo [expr {min($oy, $oty) - 0.16}]; set ohi [expr {max($oy, $oty) + 0.16}]
+                set lo [expr {min($y - 0.16, $ty - 0.13)}]; set hi [expr {max($y + 0.16, $ty + 0.13)}]
+                set olo [expr {min($oy - 0.16, $oty - 0.13)}]; set ohi [expr {max($oy + 0.16, $oty + 0.13)}]
                 if {$lo < $ohi + 0.14 && $olo < $hi + 0.14} {
                     error "in $ch, $net at $x crosses $onet at $ox"
                 }
             }
             vw m1 $x $y $ty 0.23
-            via1 $x $ty
+            via1h $x $ty
             foreach o $list {
                 lassign $o onet ox
-                if {$onet eq $net && $ox > $x && $ox - $x < 0.42} { hw m1 $ty $x $ox 0.32 }
+                if {$onet eq $net && $ox > $x && $ox - $x < 0.42} { hw m1 $ty $x $ox 0.26 }
             }
         }
     }
@@ -279,6 +315,9 @@ proc seq {x0 gap specs} {
     }
     return $out
 }
+
+# diffusion pins wired by hand after the stack
+set manual {{FM3 a}}
 
 # kp_comp: mirror, input pair, second stage, latch, delay and one-shot;
 # the small devices of kp_front and kp_sample share its rows and channels, each in its own cell
@@ -327,20 +366,23 @@ set nrowb [seq 1.0 0.4 [list \
 stack 0 [list \
     {chan chA {{D2}}} \
     [list row RM3 top VSS $mirror3] \
-    {chan chB {{VREF} {VSS} {D2} {S1} {VX}}} \
+    {chan chB {{VREF} {D2} {VSS} {S1 VX}} wide} \
     [list row RM4 flip VSS $mirror4] \
-    {chan chC {{VREF AZ} {NT} {VX} {} {D2}}} \
+    {chan chC {{D2 AZ} {VREF} {NT} {VX}} wide} \
     [list row RP top NT $pair] \
-    {chan chD {{NT} {VDD INT} {S2 D2 WRT} {SET S1 VAB} {N8 NS PK ADB CG VRST} {WB QDB RAMP}}} \
-    [list row RPA flip VDD $prowa] \
-    {chan chE {{VBC QB ON EN} {RLAT QDB AD} {S2 S1 Q DL1 WB DL2 ADB INT} {FORCE PK RST_N} {SET} {VX}}} \
-    [list row RPB top VDD $prowb] \
-    {chan chF {{VDD DET} {N7 DL2 CG INT} {LA LB LC Q WRT} {S2 QB ON WN ADB RAMP} {SET S1 DL1 WB} {VSS}}} \
-    [list row RNA flip VSS $nrowa] \
+    {chan chD {{NT} {S2 D2 WRT INT} {SET S1 VAB} {N8 NS PK ADB CG VRST} {WB QDB RAMP}}} \
+    [list row RPA flip VDD $prowa strap] \
+    {chan chE {{VBC QB ON EN} {RLAT QDB AD} {S2 S1 Q DL1 WB DL2 ADB INT} {SET FORCE PK RST_N} {VX}}} \
+    [list row RPB top VDD $prowb strap] \
+    {chan chF {{N7 DL2 CG INT} {LA LB LC Q WRT} {S2 QB ON WN ADB RAMP} {SET S1 DL1 WB DET}}} \
+    [list row RNA flip VSS $nrowa strap] \
     {chan chG {{FORCE QB ON WB INT} {RLAT QDB CG VBDI} {S2 Q AD} {S1 PK DL2} {SET DL1 EN}}} \
-    [list row RNB top VSS $nrowb] \
-    {chan chH {{VSS} {DL1 PK} {ON DL2 QDB PN}}}]
-wire_stack {INT {26.4} VSS {4.53} VX {5.37} VREF {7.2} VDD {1.5} S1 {3.34} D2 {10.19} SET {2.52} S2 {0.62} WB {14.47} PK {13.09} QDB {17.39} ON {11.91} DL2 {16.07} DL1 {11.02} ADB {19.85} CG {20.86} Q {8.44} QB {7.4} NT {9.11} WRT {18.21} RAMP {24.35} EN {21.7} AD {19.03} FORCE {6.25} RLAT {9.32}}
+    [list row RNB top VSS $nrowb strap] \
+    {chan chH {{DL1 PK} {ON DL2 QDB PN}}}]
+# the right-hand blocks and the INT column sit as far left as the pair row lets C_S come
+set shift 0.6
+set intx [expr {26.4 - $shift}]
+wire_stack [list INT $intx VSS {4.53} VX {5.37} VREF {7.2} S1 {3.34} D2 {10.19} SET {2.2} S2 {0.62} WB {14.47} PK {13.09} QDB {17.39} ON {11.91} DL2 {16.07} DL1 {11.02} ADB {19.85} CG {20.86} Q {8.44} QB {7.4} NT {9.11} WRT {18.21} RAMP {24.35} EN {21.7} AD {19.03} FORCE {6.25} RLAT {9.32}]
 
 proc bbox {cell} {
     load $cell
@@ -365,11 +407,36 @@ proc port {name layer x y} {
 }
 
 array set comp_tracks [array get T]
+
+# VSS of the two strapped n rows: their taps joined at the left edge, the bottom one up the VSS
+# column to the mirror's track and the shield
+set tap_na [expr {[dict get $R(RNA) line] + 0.495}]
+set tap_nb [expr {[dict get $R(RNB) line] - 0.495}]
+vw m1 [expr {[dict get $R(RNA) x1] + 0.2}] $tap_na $tap_nb 0.29
+lassign $T(VSS,chB) x1 vsy x2
+vw m3 4.53 $vsy $tap_nb 0.3
+via2 4.53 $tap_nb
+via1 4.53 $tap_nb
+mcon 4.53 $tap_nb
+
+# VDD of the two strapped p rows: their taps joined at the left edge; the one VDD drain of the
+# upper n row (FM3) reaches the lower p row's tap, drawn on past that row's end
+set tap_pa [expr {[dict get $R(RPA) line] + 0.495}]
+set tap_pb [expr {[dict get $R(RPB) line] - 0.495}]
+vw m1 [expr {[dict get $R(RPA) x1] + 0.2}] $tap_pa $tap_pb 0.29
+set drain [pin FM3 a]
+set start [dict get $R(RPB) x2]
+r nwell [expr {$start - 0.5}] [expr {$tap_pb - 0.43}] [expr {$drain + 0.6}] [expr {$tap_pb + 0.43}]
+r nsubdiff [expr {$start - 0.5}] [expr {$tap_pb - 0.145}] [expr {$drain + 0.4}] [expr {$tap_pb + 0.145}]
+r nsubdiffcont [expr {$start - 0.3}] [expr {$tap_pb - 0.085}] [expr {$drain + 0.2}] [expr {$tap_pb + 0.085}]
+r li [expr {$start - 0.4}] [expr {$tap_pb - 0.085}] [expr {$drain + 0.3}] [expr {$tap_pb + 0.085}]
+mcon $drain $tap_pb
+vw m1 $drain [expr {[dict get $R(RNA) line] - 0.1}] $tap_pb 0.23
 proc ctrack {net ch} { global comp_tracks; return $comp_tracks($net,$ch) }
 
 # C_S over C_MOS at the top right, both on INT: INT floats while it integrates, so the bottom
 # plate must face only INT and VSS (over the comparator it picked up the first stage's nodes)
-set cs_x 32.78
+set cs_x [expr {32.78 - $shift}]
 set cs_y -6.45
 
 # C_MOS: one large accumulation device on its own VSS well, under C_S
@@ -381,27 +448,40 @@ set cm_gy [pin FM6 gy]
 set cm_vss [expr {$cm_line - 0.95}]
 foreach x [list [pin FM6 a] [pin FM6 b]] { vw m1 $x [expr {$cm_line + 0.1}] $cm_vss 0.23 }
 vw m1 [expr {[dict get $R(RCM) x1] + 0.2}] [expr {$cm_line - 0.495}] $cm_vss 0.29
-hw m1 $cm_vss 26.2 [expr {[pin FM6 b] + 0.115}] 0.3
+hw m1 $cm_vss [expr {26.2 - $shift}] [expr {[pin FM6 b] + 0.115}] 0.3
 
 # C_S in kp_front: top plate VX, bottom plate INT; other metal3 keeps 1.34 um from its plate
 box [q [expr {$cs_x - 7.03}]] [q [expr {$cs_y - 6.3}]] [q [expr {$cs_x - 7.03}]] [q [expr {$cs_y - 6.3}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 12.2 l 12.2
+# the generator's strip joining the bottom plate up to metal4 is cut off: INT reaches the plate
+# in metal3, and the strip would widen the core by 1.5 um
+set mim [lsearch -inline [cellname list children kp_front] sky130_fd_pr__cap_mim_m3_1*]
+load $mim
+box [q 5.57] [q -6.4] [q 7.1] [q 6.4]
+erase
+load kp_front
 
-# CG's capacitor below C_S, gate pad at the far side so that CG stays off the plate
-row RCG flip -13.5 VSS [list [list FMC nfet_01v8 4 8 $cs_x {VSS CG VSS}]]
-set cg_line [dict get $R(RCG) line]
-set cg_vss [expr {$cg_line + 0.85}]
+# CG's capacitor below C_S, gate pad at the far side so that CG stays off the plate; its gate
+# stops 0.17 um short of the plate's edge, its VSS line runs under the edge and its tap sits beside it
+set cg_line -13.05
+dev FMC nfet_01v8 $cs_x [expr {$cg_line - 4}] 4 8 bottom
+set cg_vss [expr {$cg_line + 0.35}]
 foreach x [list [pin FMC a] [pin FMC b]] { vw m1 $x [expr {$cg_line - 0.1}] $cg_vss 0.23 }
-vw m1 [expr {[dict get $R(RCG) x1] + 0.2}] [expr {$cg_line + 0.495}] $cg_vss 0.29
-hw m1 $cg_vss 26.2 [expr {[pin FMC b] + 0.115}] 0.3
+hw m1 $cg_vss [expr {26.2 - $shift}] [expr {[pin FMC b] + 0.115}] 0.3
+set tap_x [expr {26.9 - $shift}]
+set tap_y [expr {$cg_line - 2}]
+r psubdiff [expr {$tap_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.3}]
+r psubdiffcont [expr {$tap_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$tap_y + 0.085}]
+r li [expr {$tap_x - 0.18}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.18}] [expr {$tap_y + 0.085}]
+mcon $tap_x $tap_y
 
 # kp_pixel: comparator rows on the left; C_S over C_MOS, CG's capacitor and the memory on the right
 load kp_pixel -silent
 place kp_comp xcomp 0 0
 place kp_front xfront 0 0
 place kp_sample xsample 0 0
-set mx 27.55
-set my [expr {$cg_line - [dict get $R(RCG) down] - 24.9}]
+set mx [expr {28.1 - $shift}]
+set my [expr {$cg_line - 4.44 - $mem_top - 0.4}]
 place kp_mem xmem $mx $my
 
 # CG: the comparator-side column over in metal4 to the capacitor's gate
@@ -430,24 +510,23 @@ set vsc 4.53
 via3 $vsc $vsy
 sq m4 $vsc $vsy 1.6
 sq via4 $vsc $vsy 1.18
-r m5 [expr {$vsc - 0.8}] [expr {$cs_y - 6.7}] [expr {$cs_x + 7.3}] -0.35
+r m5 [expr {$vsc - 0.8}] [expr {$cs_y - 6.7}] [expr {$cs_x + 5.57}] -0.35
 
-# INT: C_MOS's gate up to the plate beside C_S's contact, and the comparator-side column into the plate
-set intx 26.4
-set ints [expr {$cs_x + 5.9}]
-via1 [expr {$cs_x + 3.7}] $cm_gy
-hw m2 $cm_gy [expr {$cs_x + 3.7}] $ints 0.26
+# INT: C_MOS's gate to the plate's left margin, and the comparator-side column into the plate
+set ints [expr {$cs_x - 7.18}]
+via1 [expr {$cs_x - 3.7}] $cm_gy
+hw m2 $cm_gy $ints [expr {$cs_x - 3.7}] 0.26
 via2 $ints $cm_gy
 lassign [ctrack INT chD] x1 y x2
-vw m3 $intx $y $cs_y 0.3
+vw m3 $intx [expr {$y - 0.185}] $cs_y 0.37
 lab INT m3 $intx [expr {$cs_y - 6.6}]
 
 # VSS of C_MOS down to the memory's tap line
-vw m1 [expr {$mx - 1.2}] [expr {$my + 23.6}] $cm_vss 0.3
+vw m1 [expr {$mx - 1.2}] [expr {$my + $mem_top}] $cm_vss 0.3
 
 # WRT: out of the comparator's track, down a metal3 jog, onto the foot of the memory's write line
 lassign [ctrack WRT chF] x1 wy x2
-set wx 25.6
+set wx [expr {25.68 - $shift}]
 set wtop [expr {$my - 0.6}]
 hw m2 $wy $x2 $wx 0.26
 via2 $wx $wy
@@ -457,27 +536,27 @@ hw m2 $wtop $wx $mx 0.26
 via1 $mx $wtop
 lab WRT m2 [expr {$wx + 0.8}] $wtop
 
-# VSS: comparator's track to the memory's tap line
+# VSS: the bottom row's tap over to the memory's VSS line
 set mvss [expr {$mx - 1.2}]
-lassign [ctrack VSS chF] x1 y x2
-hw m2 $y $x2 $mvss 0.26
-via1 $mvss $y
-port VSS m2 [expr {$mvss - 0.6}] $y
+mcon [expr {[dict get $R(RNB) x2] - 0.2}] $tap_nb
+hw m1 $tap_nb [expr {[dict get $R(RNB) x2] - 0.2}] $mvss 0.29
+port VSS m1 [expr {$mvss - 0.7}] $tap_nb
 
-# ports on the left: tracks run out to the edge
-foreach {n ch} {VDD chD VREF chC VBC chE RLAT chE FORCE chE} {
+# ports on the left: VDD on the p rows' tie, tracks run out to the edge
+port VDD m1 [expr {[dict get $R(RPA) x1] + 0.2}] [expr {($tap_pa + $tap_pb) / 2.0}]
+foreach {n ch} {VREF chC VBC chE RLAT chE FORCE chG} {
     lassign [ctrack $n $ch] x1 y x2
-    hw m2 $y -0.35 $x1 0.26
-    port $n m2 -0.2 $y
+    hw m2 $y 0.2 $x1 0.26
+    port $n m2 0.35 $y
 }
 foreach {n ch} {VRST chD VAB chD RAMP chD AZ chC RST_N chE AD chE DET chF VBDI chG} {
     lassign [ctrack $n $ch] x1 y x2
-    hw m2 $y $x2 25.5 0.26
-    port $n m2 25.35 $y
+    hw m2 $y $x2 [expr {25.5 - $shift}] 0.26
+    port $n m2 [expr {25.35 - $shift}] $y
 }
 lassign [ctrack EN chE] x1 y x2
-hw m2 $y $x2 25.1 0.26
-port EN m2 25.0 $y
+hw m2 $y $x2 [expr {25.1 - $shift}] 0.26
+port EN m2 [expr {25.0 - $shift}] $y
 port RD m1 [expr {$mx + $mem_xr}] [expr {$my - 0.65}]
 for {set i 0} {$i < 12} {incr i} {
     port BUS$i m2 [expr {$mx + $mem_right - 0.15}] [expr {$my + $i * $mem_pitch + 0.21}]

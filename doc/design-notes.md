@@ -268,6 +268,14 @@ goes below 0 V there and at ss_rc_low (note 39).
     crossed in its window). Fix: kp_seq turns EN on eight cycles (1.6 us) before AZ opens, so NT
     settles from any parked level first (dark, sf, extracted: 7.1 LSB, one pulse).
 
+53. **Two mismatch draws at ss found no operating point on the extracted core**, so ngspice fell
+    back to a transient one and left every sequencer line at half VDD for the whole run: mc_write's
+    samples 12 and 25 never fired and counted as misses (write_once 28 of 30). With gmin 1e-15 the
+    Newton, gmin and source stepping all failed under the sign-off's ngspice settings; at 1e-14
+    both draws converge at once, and gmin then leaks VX and a storage node by about 0.01 pA (notes
+    5 and 18). Fix: gmin 1e-14 for every bench, and the frame scripts now stop with an error on a
+    transient operating point instead of reporting a pixel that did not fire.
+
 ## Open problems
 
 - The drawn core is 40.4 x 44.2 um against a 30 x 30 um plan (signoff/pending).
