@@ -16,8 +16,8 @@ netlists-build: $(SCH)
 # sequencer images and the decks' sequences
 # build/logic/kp_seq_cN_iM.vvp: kp_seq with N convert codes and M integrate cycles (Icarus).
 # build/logic/kp_seq_cN_iM_bB.vec: its outputs over one frame from code B, for d_source in a deck.
-SEQ_IMAGES := c4096_i250 c32_i250 c160_i20 c512_i20 c64_i20 c256_i20 c128_i250 c128_i20 c32_i20 c160_i250
-SEQ_FRAMES := c4096_i250_b0 c32_i250_b4064 c160_i20_b3181 c512_i20_b1794 c256_i20_b1920 c128_i250_b190
+SEQ_IMAGES := c4096_i250 c32_i250 c160_i20 c512_i20 c64_i20 c128_i250 c128_i20 c32_i20 c160_i250
+SEQ_FRAMES := c4096_i250_b0 c32_i250_b4064 c160_i20_b3181 c512_i20_b1794 c160_i20_b1968 c128_i250_b190
 SEQ_VVP := $(SEQ_IMAGES:%=build/logic/kp_seq_%.vvp)
 SEQ_VEC := $(SEQ_FRAMES:%=build/logic/kp_seq_%.vec)
 .PHONY: seq

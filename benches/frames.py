@@ -9,7 +9,7 @@ several, each with its own window base and input. Every run includes $SIGNOFF_HE
 temperature, seed, options) and $SIGNOFF_NETLIST (the cells), so all runs of one sample share its
 mismatch draw.
 
-  python3 benches/frames.py linearity   five inputs by detector current over a 128-code window;
+  python3 benches/frames.py linearity   five inputs by detector current in one 160-code window;
                                         prints inl_lsb, gain, offset_lsb
   python3 benches/frames.py mc_write    coarse frames find the crossing, a fine frame with a
                                         32-code window centred on it; prints one_pulse, code_ok
@@ -150,29 +150,26 @@ def linearity():
     the pedestal, in 160-code windows near midscale, so that the detector current that AD and the
     ramp source carry through convert is in the figure.
 
-    Every input is measured in a frame that follows another: the first frame after the operating
-    point reads some 7 LSB high at sf (doc/design-notes.md), an offset, not a nonlinearity. A
-    probe run of two frames at the nominal C_INT's current for code 2048.5, in a window of codes
-    1984-2111, gives from its second frame the swing that current really makes here and the code it
+    A probe frame at the current that C_INT of the extracted core at tt turns into code 2048.5,
+    in a window of codes 1984-2111, gives the swing that current really makes here and the code it
     gives (a probe that fires outside its window runs once more at the corrected current). The
-    main run then holds a leading frame and the five inputs: 2048.5 and -47.3, -23.6,
-    +24.3 and +47.7 codes from it (spacings that are no whole number of LSB, so that the five codes
-    sample different phases of the quantiser), all in a window placed 96 codes above the probe's
-    code, so that an offset up to the limit keeps them inside and every ramp starts 32 codes above
-    its input. A line code = a + b*ideal is fitted by least squares:
+    main run then holds the five inputs: 2048.5 and -47.3, -23.6, +24.3 and +47.7 codes from it
+    (spacings that are no whole number of LSB, so that the five codes sample different phases of
+    the quantiser), all in a window placed 96 codes above the probe's code, so that an offset up to
+    the limit keeps them inside and every ramp starts 32 codes above its input. A line
+    code = a + b*ideal is fitted by least squares:
       inl_lsb = max |code - (a + b*ideal)|, gain = b, offset_lsb = (a + b*c) - c at the window centre c.
     """
     n_int = 250
     vrst = VTOP - 48 * LSB
-    cint_nom = 0.78e-12
+    cint_tt = 0.82e-12
 
     def swing(ideal):
         return ideal - (VTOP - vrst) / LSB
 
-    cur = cint_nom * swing(2048.5) * LSB / (n_int * T)
+    cur = cint_tt * swing(2048.5) * LSB / (n_int * T)
     for k in range(2):
-        figs, _ = run(f"probe{k}", n_int, 128, [(1984, vrst, cur)] * 2)
-        probe = figs[1]
+        (probe,), _ = run(f"probe{k}", n_int, 128, [(1984, vrst, cur)])
         cur *= swing(2048.5) / swing(probe["ideal"])
         # the code gives the offset only where the probe converted inside its window; else run
         # it again at the corrected current, which lands at code 2048.5
@@ -182,8 +179,7 @@ def linearity():
         sys.exit("frames: the linearity probe did not convert inside its window twice")
     base = int(probe["code"] + 2048.5 - probe["ideal"]) - 96
     inputs = [cur * swing(2048.5 + d) / swing(2048.5) for d in (0.0, -47.3, -23.6, 24.3, 47.7)]
-    figs, _ = run("main", n_int, 160, [(base, vrst, i) for i in [inputs[0]] + inputs])
-    rows = figs[1:]
+    rows, _ = run("main", n_int, 160, [(base, vrst, i) for i in inputs])
     if any(r["n_wrt"] < 1 for r in rows):
         sys.exit("frames: a linearity frame fired no write pulse")
     xs = [r["ideal"] for r in rows]
@@ -200,7 +196,6 @@ def linearity():
     print(f"one_conv = {int(all(r['one_conv'] == 1 for r in rows))}")
     for k, r in enumerate(sorted(rows, key=lambda r: r["ideal"])):
         print(f"code_err_{k + 1} = {r['code'] - r['ideal']:.3f}")
-    print(f"first_frame_err = {figs[0]['code'] - figs[0]['ideal']:.3f}")
     print(f"idet_centre_na = {cur * 1e9:.4f}")
 
 

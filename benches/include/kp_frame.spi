@@ -1,4 +1,4 @@
-.param tmax = 20n             $ longest step: in a longer one the latch can flip with no set
+.param tmax = 100n            $ longest step: half a code
 .param t0 = 300n              $ the first clock edge: start is seen there
 .param tconv = 't0 + (20 + n_int)*tclk'   $ reset 10 + integrate n_int + sample 2 + pedestal 8
 .param tforce = 'tconv + n_conv*tclk'
@@ -8,6 +8,11 @@
 .param tframe = 'tcap - t0 + tclk'       $ one frame, edge to edge (done, then the next reset)
 .param tend = 'tcap + 60n'
 .param vw0 = 'vtop - base*lsb'           $ the ramp at the window's first code
+
+* Only what the measurements read: a whole ramp otherwise keeps some 2 GB of vectors.
+.save v(az) v(ramp) v(vref_s) v(vref) v(xpix.int) v(xpix.vx) v(xpix.wrt) i(vddp)
++ v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7) v(bus8) v(bus9) v(bus10) v(bus11)
++ v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11)
 
 .include benches/include/kp_sources.spi
 

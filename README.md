@@ -21,8 +21,9 @@ kept beside the project ("Kaipix specification", "Kaipix architecture", "Kaipix 
 ```
 
 The pixel core is kp_front, kp_sample, kp_comp and kp_mem, drawn as one Magic cell, kp_pixel
-(layout/kp_pixel.tcl, `make layout`), which is extracted flat and simulated in every pixel row. Its
-schematic level is netlist/kp_pixel.spice. The column is twelve kp_colbit with 1.5 pF a bus line
+(layout/kp_pixel.tcl, `make layout`, 37.7 x 34.5 um), which is extracted flat and simulated in
+every pixel row. Its schematic level is netlist/kp_pixel.spice. Only the noise deck, which drives
+INT and VX directly, runs on the leaves' schematics. The column is twelve kp_colbit with 1.5 pF a bus line
 (netlist/kp_column.spice) and stays schematic. Each leaf is an xschem schematic in xschem/, exported
 to netlist/ by `make netlists`. Benches are plain ngspice decks in benches/, with three command
 benches (benches/frames.py for frame, linearity and mc_write, and benches/stability.py). The decks

@@ -232,6 +232,17 @@ by `make unit BENCH=name CORNER=corner`.
     0.06 um apart and a port patch beside a via2 pad broke spacing, and kp_front and kp_sample failed
     alone on wells 0.04 um apart and small gate pads. Fix: columns kept clear of the plate, stubs
     bridged, track-high port patches, each row's well painted in every cell that has a device in it.
+52. **The first drawing was 1786 um2 against a 900 um2 plan**, half of the comparator's height in
+    routing channels. Compacted in seven steps to 37.7 x 34.5 um (1299 um2, signoff/kp_pixel.toml
+    passes, the planted via fault still caught): memory pitch 1.95 to 1.30 um with metal2 VSS
+    straps in place of a tap row a bit, channel pitch 0.47 to 0.42 um except beside VX and INT,
+    channels reordered so VSS lies between D2 and VX (VX to D2 1.21 to 0.86 fF), the MIM
+    generator's strip to metal4 cut so INT reaches the plate in metal3, and the rows' body
+    diffusions tied to their taps in local interconnect, which removed four supply tracks. A
+    metal3 VSS roof over the top two bits keeps BUS11 off C_S (2.7 aF without it). INT to NT rose
+    0.75 to 0.84 fF. The device cells alone take 580 um2; the column of C_S, the CG capacitor and
+    the memory is 34.5 um tall, and beside C_S a 30 x 30 um core leaves 522 um2 for 300 um2 of
+    comparator devices, a fill that rows and channels placed by hand do not reach.
 
 ## Crossed corners
 
@@ -259,16 +270,18 @@ goes below 0 V there and at ss_rc_low (note 39).
 
 ## Extracted core joined
 
-52. **The first frame after power-up read 56-150 LSB high at sf on the extracted core.** Parked, the
+53. **The first frame after power-up read 56-150 LSB high at sf on the extracted core.** Parked, the
     comparator's tail node NT has no DC path and sinks to whatever the park leaves (0.04 V at the
     operating point, 1.24 V after a frame, lower after a long integration). The extraction adds the
     input pair's well (14.5 fF to VSS) to NT, and from 0 V NT then took 0.49 us to settle within
     10 mV at sf: with EN on only two cycles before AZ opened, NT was still rising by 0.26 V as AZ
     opened and pushed VX up 50 mV through the input device's gate (dark, sf: the pixel never
     crossed in its window). Fix: kp_seq turns EN on eight cycles (1.6 us) before AZ opens, so NT
-    settles from any parked level first (dark, sf, extracted: 7.1 LSB, one pulse).
+    settles from any parked level first (dark, sf, extracted: 7.1 LSB, one pulse), and linearity's
+    first frame now reads within 0.7 LSB of the same input one frame later, so that bench lost its
+    leading frames.
 
-53. **Two mismatch draws at ss found no operating point on the extracted core**, so ngspice fell
+54. **Two mismatch draws at ss found no operating point on the extracted core**, so ngspice fell
     back to a transient one and left every sequencer line at half VDD for the whole run: mc_write's
     samples 12 and 25 never fired and counted as misses (write_once 28 of 30). With gmin 1e-15 the
     Newton, gmin and source stepping all failed under the sign-off's ngspice settings; at 1e-14
@@ -276,9 +289,18 @@ goes below 0 V there and at ss_rc_low (note 39).
     5 and 18). Fix: gmin 1e-14 for every bench, and the frame scripts now stop with an error on a
     transient operating point instead of reporting a pixel that did not fire.
 
+55. **A false write pulse at sf in linearity, on the extracted core.** WRT rose twice 24 ns apart
+    (n_wrt 2): 20 ns before the real set, with SET at 0.02 V, one 7.8 ns step took Q to 0.69 V and
+    WRT to 1.38 V, and the next steps brought them back. In a long step the latch's middle state
+    solves the step's equations, and the step control let it pass because the latch nodes hold a
+    few fC, under the default 1e-14 C floor (chgtol). This is the flip of note 45, which the 20 ns
+    longest step had only made rarer. Fix: chgtol 1e-16 for every bench. With it the same frames
+    write one pulse each, and the longest step goes back to 100 ns, which costs 4 % more time
+    points than the old settings on that deck.
+
 ## Open problems
 
-- The drawn core is 40.4 x 44.2 um against a 30 x 30 um plan (signoff/pending).
+- The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
 - A firing pixel kicks VREF by 0.4-2.1 mV through its 1 kOhm source (comp_window at the crossed
   corners): to check with a column of pixels sharing VREF.
 - A stored '0' rises 23-91 mV while its bus line steps from VBL to VDDB (mem_rw at the crossed
