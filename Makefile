@@ -46,9 +46,9 @@ JOBS ?= $(shell nproc)
 .PHONY: typ corners mc test layout layout-draw model logic datasheet
 
 # The whole pixel (the drawn core, extracted) and column with kp_seq at typical, all 4096 codes
-# (about 15 minutes on one core): prints the latched code and the ideal.
+# (about 35 minutes on one core): prints the latched code and the ideal.
 typ: netlists seq layout-draw
-	@echo "make typ: one whole-ramp frame at tt, VIN = $(VIN); about 15 minutes"
+	@echo "make typ: one whole-ramp frame at tt, VIN = $(VIN); about 35 minutes"
 	signoff sim $(CONFIG) typ --corner tt --at vin=$(VIN) --out build/typ | tee build/typ.log
 	@grep -o ' code=[0-9.e+-]*\| ideal=[0-9.e+-]*\|code_err_lsb=[0-9.e+-]*\|read_ok=[0-9]*\|settle_ns=[0-9.e+-]*' build/typ.log | tr '\n' ' '; echo
 

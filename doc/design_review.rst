@@ -21,27 +21,27 @@ leaves, "extracted" the drawn pixel core.
      - Mid-scale pixel at tt: with a second stage mirrored from the VX-gated tail, the current 50 mV before the crossing is 11-67 % of its peak.
      - high
      - The crossing peak is the crowbar current of a gain second stage capped by the limit device (VBC); the first stage draws far less; the latch's delayed Q cuts both stages; currents are averaged over one 200 ns code.
-     - window bench, every corner: rows current_before and current_after, and window_once. In the clean-clone run of commit 0c15ffd (schematic leaves): before_ratio 0.053-0.068 and after_ratio at most 1.8e-4 over the five corners, one pulse at each.
+     - window bench, every corner: rows current_before, current_after and window_once. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): before_ratio 0.056-0.064 and after_ratio at most 1.9e-4 over the five corners, one pulse at each.
    * - R2
      - ss 1.6 V 0 C with mismatch: WRT taken from the slow second-stage output is too low or runs from zero to over 200 ns, and the latch can fire twice.
      - medium
      - The second stage only sets the NOR latch; WRT is a one-shot of Q and not delayed Q; the delayed Q cuts the stages.
-     - mc_write at ss, 30 samples: rows write_once and write_code, which the specification judges on the extracted core. In the clean-clone run of commit 0c15ffd (schematic leaves): write_once 30 of 30 and write_code 30 of 30 at ss on the schematic leaves. On the extracted core (run of commit 37556fc) write_once was 28 of 30, which keeps the core's extraction out of the pixel rows (signoff/pending).
+     - mc_write at ss, 30 samples: rows write_once and write_code, on the extracted core. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): 30 of 30 samples fire one pulse and each of them stores its crossing's code within 1 LSB.
    * - R3
      - Dark pixel: VX about 10 mV above VREF when EN rises and RLAT falls on one edge; the second stage sets the latch at Gray 0.
      - medium
-     - EN rises two cycles before AZ opens; RLAT is held through pedestal cycle 4; EN = 0 parks both stage outputs; windows start their ramp 32 codes above the first input.
-     - dark bench (VIN 0.05 V in a short window), every corner: rows dark_code and dark_read; linearity. In the clean-clone run of commit 0c15ffd (schematic leaves): dark_code 0.9-5.1 LSB and dark_read 1 at every corner.
+     - EN rises eight cycles before AZ opens (design notes 53); RLAT is held through pedestal cycle 4; EN = 0 parks both stage outputs; windows start their ramp 32 codes above the first input.
+     - dark bench (VIN 0.05 V in a short window), every corner: rows dark_code and dark_read. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): dark_code 1.5-7.3 LSB and dark_read 1 at every corner.
    * - R4
      - VIN = 0.6 V, Gray MSB 1: force leaves BUS11 at VDDB, the read current slews 1.5 pF too slowly and a late MSB flips every binary bit.
      - high
      - A park cycle drives every line to VBL; COLON rises a cycle before RD; regulated-clamp current comparator; capture late in the read slot (now read cycle 5, R25).
-     - typ at tt (whole ramp) and frame at every corner, whose two words set and clear every bit: rows main_typ_read and main_corners_read; retention with lines parked both ways. In the clean-clone run of commit 0c15ffd (schematic leaves): typ at tt reads 1469 against 1466.8 (read_ok 1); frame reads both patterns back at every corner; retention 0 bits wrong after 1 ms and 4 ms at ff.
+     - typ at tt (whole ramp) and frame at every corner, whose two words set and clear every bit: rows main_typ_read and main_corners_read; retention with lines parked both ways. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): typ at tt reads 1398 against 1394.1 (read_ok 1); frame reads both patterns back at every corner (0.8-7.1 LSB); retention 0 bits wrong after 1 ms and 4 ms at ff.
    * - R5
      - Swing 0.995 V from reset never crosses a ramp that starts 11.7 mV above VRST: the top codes read 4095.
      - medium
      - The input span is V_TOP - V_INT over 1.0 V, V_TOP its own source; a dark pixel reads at the pedestal; an over-range pixel reads 4095.
-     - overrange bench, every corner (row overrange: exactly 4095); dark bench. In the clean-clone run of commit 0c15ffd (schematic leaves): overrange 4095 at every corner with one pulse in force; also at the five crossed corners on the extracted core (make crossed, commit 37556fc).
+     - overrange bench, every corner (row overrange: exactly 4095); dark bench. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): 4095 at every corner with one pulse in force.
    * - R6
      - make typ sets the detector current from a nominal C_INT, which varies by about 72 LSB over voltage and corner.
      - medium
@@ -51,32 +51,32 @@ leaves, "extracted" the drawn pixel core.
      - ff 70 C 1.98 V: a minimum write nfet at Vgs = 0 leaks about 40 pA and the stored node droops 0.3 V in about 50 us.
      - high
      - Off, the write device sees Vgs = -0.3 V (VBL above WRT's low), L 0.5 um; the storage gate gives C_SN about 20 fF.
-     - retention bench at ff on the extracted core, lines opposite and at their own level: rows retention and retention_4ms. In the clean-clone run of commit 0c15ffd (schematic leaves): 0 bits wrong after 1 ms and after 4 ms at ff (schematic leaves; the extracted retention run is part of the pending extraction).
+     - retention bench at ff on the extracted core, lines opposite and at their own level: rows retention and retention_4ms. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): 0 bits wrong after 1 ms and after 4 ms.
    * - R8
      - INT dragged below 0 V by an ideal detector source: no crossing, no write, the last frame's word stays.
      - high
      - FORCE sets every unfired latch on Gray 4095; the clamp loop keeps INT above 0.3 V once settled; AZ is an nfet only.
-     - overrange bench at ten times full scale, every corner: rows overrange and overrange_once. In the clean-clone run of commit 0c15ffd (schematic leaves): overrange 4095 at every corner with one pulse in force; also at the five crossed corners on the extracted core (make crossed, commit 37556fc).
+     - overrange bench at ten times full scale, every corner: rows overrange and overrange_once. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): 4095 at every corner with one pulse in force.
    * - R9
      - ss 0 C 1.6 V: the crossing current falls and the decision delay times the ramp slope reaches 3-9 mV.
      - medium
      - Crossing delay budgeted at ss 0 C; the first stage's crossing current raised, never VREF per corner.
-     - linearity, every corner: row lin_offset. In the clean-clone run of commit 0c15ffd (schematic leaves): lin_offset 0.26-3.99 LSB, lin_inl at most 0.29 LSB, gains 0.9955-1.0045 (ratios to tt 1.0003-1.0091).
+     - linearity, every corner: row lin_offset. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): lin_offset 0.57-7.11 LSB, lin_inl at most 0.57 LSB, gains 0.9927-1.0041.
    * - R10
      - AZ opening with EN = 0: the input pair's channel charge differs from conversion and shifts the ramp by 50-100 LSB.
      - medium
-     - EN = 1 in the last two integrate cycles and while AZ opens, RLAT holding the latch clear.
-     - linearity offset at every corner (row lin_offset); fpn at tt over 30 samples (row fpn). In the clean-clone run of commit 0c15ffd (schematic leaves): before_ratio 0.053-0.068 and after_ratio at most 1.8e-4 over the five corners, one pulse at each.0
+     - EN = 1 in the last eight integrate cycles and while AZ opens, RLAT holding the latch clear; the comparator's tail node settles from any parked level first (design notes 53).
+     - linearity offset at every corner (row lin_offset); fpn at tt over 30 samples (row fpn). In the clean-clone run of commit fa67468 (pixel rows on the extracted core): lin_offset 0.57-7.11 LSB; fpn sigma 11.5 LSB, every sample one pulse in convert.
    * - R11
      - Extracted core: a bus line over C_S's top plate (about 1 fF) steps the code by about 25 LSB with the Gray word.
      - high
      - C_S over C_MOS under a metal5 VSS shield, VX carried in metal4 under it, bus lines kept off VX, a VSS line over the top bit.
-     - signoff/kp_pixel.toml, row bus_vx (layout/bus_coupling.py on the extraction): largest bus line to VX 0.000 fF against 0.01 fF.
+     - signoff/kp_pixel.toml, row bus_vx (layout/bus_coupling.py on the extraction). In the clean-clone run of commit fa67468: largest bus line to VX 0.000 fF against 0.01 fF.
    * - R12
      - The model bench characterised no read noise, and quantisation noise was left out: 74.3 dB at tt.
      - low
      - The model bench runs its own .noise and kT/C and adds LSB/sqrt(12).
-     - Not built: the model bench (signoff/pending, dynamic_range model row). The noise row runs: In the clean-clone run of commit 0c15ffd (schematic leaves): before_ratio 0.053-0.068 and after_ratio at most 1.8e-4 over the five corners, one pulse at each.2
+     - Not built: the model bench (signoff/pending, dynamic_range model row). The noise row runs on the leaves' schematics, since its deck drives INT and VX, which the drawn core has no ports for. In the clean-clone run of commit fa67468: 131.4-147.2 uV at 70 C over the corners.
    * - R13
      - An nfet inversion capacitor loses capacitance below 0.6-0.7 V, so the gain varies over the range.
      - medium
@@ -86,12 +86,12 @@ leaves, "extracted" the drawn pixel core.
      - Taking the crossing as VX = VREF counts the comparator's delay against the +-1 LSB check.
      - low
      - The word read back is compared with the Gray value on the bus at the sample's own WRT edge (its fall since R18).
-     - mc_write at ss: row write_code. In the clean-clone run of commit 0c15ffd (schematic leaves): write_once 30 of 30 and write_code 30 of 30 at ss on the schematic leaves. On the extracted core (run of commit 37556fc) write_once was 28 of 30, which keeps the core's extraction out of the pixel rows (signoff/pending).
+     - mc_write at ss: row write_code. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): 30 of 30 samples stored their crossing's code within 1 LSB.
    * - R15
      - The column comparators draw 40-80 uA from COLON, a logic line; with COLON low their nodes and OUT float.
      - high
      - A header pfet from VDD switched by COLON supplies the comparator rail; M24 grounds that rail and M23 holds OUT low while COLON is low.
-     - unit deck mem_rw_mc, 30 seeds at the five corners (every read right; OUT under 2 nV with COLON low); frame and typ with COLON through the row driver. In the clean-clone run of commit 0c15ffd (schematic leaves): typ at tt reads 1469 against 1466.8 (read_ok 1); frame reads both patterns back at every corner; retention 0 bits wrong after 1 ms and 4 ms at ff.
+     - unit deck mem_rw_mc, 30 seeds at the five corners (every read right; OUT under 2 nV with COLON low); frame and typ with COLON through the row driver. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): typ at tt reads 1398 against 1394.1; frame reads both patterns back at every corner.
    * - R16
      - Every control line comes straight from a bridge: a row driver's loading and slow edges are invisible.
      - medium
@@ -100,39 +100,38 @@ leaves, "extracted" the drawn pixel core.
    * - R17
      - The schematic pixel joins its leaves with ideal nodes: overdrive, WRT edge and bus coupling are optimistic.
      - medium
-     - Estimated wire loads sat on kp_pixel's inner nets while it was schematic; they left with the drawing, since LVS of the drawn core refuses ideal elements, and the core's extraction (588 capacitors) is to replace them.
-     - Open: the extraction is not yet joined (signoff/pending), so the pixel rows of the clean-clone run of commit 0c15ffd ran on the schematic leaves with neither the estimated loads nor the extraction. On the extracted core (run of commit 37556fc) the pixel rows missed write_once at ss and, at sf, the first frame after the operating point (dark, bright and frame's locating frame); the noise deck did not run there, since it instantiates the leaves; the other pixel rows were met.
-
+     - Estimated wire loads sat on kp_pixel's inner nets while it was schematic; they left with the drawing, since LVS of the drawn core refuses ideal elements, and the core's extraction replaces them in every pixel row.
+     - Every pixel row of the clean-clone run of commit fa67468 runs on the extraction of the drawn core; only the noise deck runs on the leaves' schematics (R12).
    * - R18
      - The benches read the bus at WRT's rise and passed pixels that fired twice.
      - high
      - The bus value is taken at WRT's fall, either Gray neighbour accepted where a line was mid-edge; every frame bench requires exactly one pulse in convert (overrange: in force); window counts from the code where the ramp crosses V(INT).
-     - tests/test_frame_meas.py (7 cases, including a planted second pulse and a pulse across a Gray edge); rows dark_read, lin_once, fpn_once, overrange_once, window_once. A double pulse from a 13 ns integration step was found this way (design notes, 45).
+     - tests/test_frame_meas.py (7 cases, including a planted second pulse and a pulse across a Gray edge); rows dark_read, lin_once, fpn_once, overrange_once, window_once. Two false pulses from ngspice's step control were found this way (design notes 45 and 55).
    * - R19
      - Dark pixel at ss: VX reaches -0.40 V and the lvt AZ nfet conducts with VX as its source, loading VREF.
      - medium
      - A regular-Vt AZ nfet. L stays 0.15 um: in this kit a longer nfet has the lower threshold and conducts more below ground (1.0 nA at L 0.15 against 5.8 nA at L 0.5, VX = -0.4 V, ss).
-     - frame at ss prints vx_min_v and iref_ua; unit deck front_inj, five corners. In the clean-clone run of commit 0c15ffd (schematic leaves): before_ratio 0.053-0.068 and after_ratio at most 1.8e-4 over the five corners, one pulse at each.9
+     - frame at ss prints vx_min_v and iref_ua; unit deck front_inj, five corners. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): at ss vx_min_v 0.324 V and iref_ua 5.4 uA.
    * - R20
      - The linearity inputs were set by VRST with no detector current, so the ramp's share of it was not in the figure.
      - low
      - The five inputs come from detector currents over a fixed 250-cycle integration, VRST fixed.
-     - linearity, every corner: rows lin_inl, lin_offset and the gains. In the clean-clone run of commit 0c15ffd (schematic leaves): lin_offset 0.26-3.99 LSB, lin_inl at most 0.29 LSB, gains 0.9955-1.0045 (ratios to tt 1.0003-1.0091).
+     - linearity, every corner: rows lin_inl, lin_offset and the gains. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): lin_inl at most 0.57 LSB, gains 0.9927-1.0041 (ratios to tt 0.9907-1.0021).
    * - R21
      - No loop's stability was shown; the INT clamp dipped to 0.23 V at ten times full scale.
      - high
      - The clamp loop had 8-14 degrees of margin (two high-impedance poles); CG is now its dominant pole (MOS capacitor W 4 L 8, inverter at L 1). The deeper first dip (about 0 V at ten times full scale) is the CG node slewing on that capacitor; INT settles above 0.3 V and overrange reads 4095.
-     - stability bench (Middlebrook's double injection), every corner, on the extracted core: row stability; tests/test_loop_margin.py; unit deck front_clamp. In the clean-clone run of commit 0c15ffd (schematic leaves): write_once 30 of 30 and write_code 30 of 30 at ss on the schematic leaves. On the extracted core (run of commit 37556fc) write_once was 28 of 30, which keeps the core's extraction out of the pixel rows (signoff/pending).1
+     - stability bench (Middlebrook's double injection), every corner, on the extracted core: row stability; tests/test_loop_margin.py; unit deck front_clamp. In the clean-clone run of commit fa67468 (pixel rows on the extracted core): least phase margin 55.7-87.4 deg over the five corners.
    * - R22
      - The noise bench held the reset pfet at Vgs = 0 with 1 V across it: C_INT read 18.5 pF at ff 70 C.
      - low
      - VRST at V_TOP less the pedestal, and capacitance from the imaginary part of each current.
-     - noise bench, every corner, prints c_int_ff, c_s_ff and g. In the clean-clone run of commit 0c15ffd (schematic leaves): before_ratio 0.053-0.068 and after_ratio at most 1.8e-4 over the five corners, one pulse at each.2
+     - noise bench, every corner at 70 C, prints c_int_ff, c_s_ff and g (on the leaves' schematics, R12). In the clean-clone run of commit fa67468: total 131.4-147.2 uV, c_int_ff 728-809 fF.
    * - R23
      - Frame benches started from a transient operating point, leaving latches and VX undefined.
      - medium
      - The sequence presents kp_seq's reset levels at the operating point, and rshunt = 1e15 gives nodes with no DC path 1 fA a volt.
-     - the sign-off logs of every frame bench. In the clean-clone run of commit 0c15ffd (schematic leaves): write_once 30 of 30 and write_code 30 of 30 at ss on the schematic leaves. On the extracted core (run of commit 37556fc) write_once was 28 of 30, which keeps the core's extraction out of the pixel rows (signoff/pending).3
+     - benches/frames.py and benches/frame_post.py stop with an error where ngspice falls back to a transient operating point (design notes 54). In the clean-clone run of commit fa67468 (pixel rows on the extracted core): no frame bench stopped.
    * - R24
      - On some mismatch draws at ss the varactor's inner node made the matrix singular and the run aborted.
      - high
@@ -142,4 +141,4 @@ leaves, "extracted" the drawn pixel core.
      - RD at read cycle 2 and capture at the end of cycle 4: exactly the column's 0.6 us, with no margin.
      - medium
      - RD stays high through read cycle 5 and kp_seq captures at its end, 0.8 us after RD rises.
-     - typ and frame print settle_ns (capture edge less OUT's last crossing). In the clean-clone run of commit 0c15ffd (schematic leaves): write_once 30 of 30 and write_code 30 of 30 at ss on the schematic leaves. On the extracted core (run of commit 37556fc) write_once was 28 of 30, which keeps the core's extraction out of the pixel rows (signoff/pending).5
+     - typ and frame print settle_ns (capture edge less OUT's last crossing). In the clean-clone run of commit fa67468 (pixel rows on the extracted core): settle_ns 746-768 of 800 ns.

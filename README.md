@@ -35,39 +35,39 @@ failure and its fix, and doc/design_review.rst answers each review finding.
 
 ## Results
 
-From one `.ci/run` (which runs `make test`) on a clean clone of commit 0c15ffd, 2026-12-20, 8 cores,
-CI=true, no HOME: 31.6 minutes and 157.6 core-minutes. `signoff run signoff/kp_pixel.toml` ended
-SIGNOFF PASS: the drawn core has no DRC error, matches its schematic in LVS, and the largest
-coupling from a bus line to VX in its extraction is 0 fF (area 1786 um2). `signoff run
-signoff/kaipix.toml` ended SIGNOFF OPEN; its table, as signoff wrote it (spec/table.md), follows.
-Every pixel row of that run is from the schematic leaves: a whole run on the extracted core (commit
-37556fc) missed write_once at ss and the first frame at sf, and signoff/pending says why. The model,
-logic and flow rows are not built yet.
+From one `.ci/run` (which runs `make test`) on a clean clone of commit fa67468, 2026-12-20, 8 cores,
+CI=true, no HOME: 51.6 minutes and 263.0 core-minutes, against an aim of 30 minutes and 150
+(signoff/pending, ci_time). `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core
+has no DRC error, matches its schematic in LVS, and the largest coupling from a bus line to VX in
+its extraction is 0 fF (area 1299 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF OPEN; its
+table, as signoff wrote it (spec/table.md), follows. Every pixel row ran on the extracted core
+beside the column's schematic, which is why signoff's status reads "on the schematic"; the noise
+row alone ran on the leaves' schematics. The model, logic and flow rows are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.2891 | LSB | fs | 0.169 | 0.2891 | met on the schematic |
-| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 3.986 | LSB | sf | 0.261 | 3.986 | met on the schematic |
-| Gain at tt, codes per LSB of input | at least 0 | 0.99549 |  | tt | 0.99549 | 0.99549 | met on the schematic |
-| Gain at ss, codes per LSB of input | at least 0 | 1.0045 |  | ss | 1.0045 | 1.0045 | met on the schematic |
-| Gain at ff, codes per LSB of input | at least 0 | 1.0014 |  | ff | 1.0014 | 1.0014 | met on the schematic |
-| Gain at sf, codes per LSB of input | at least 0 | 0.99673 |  | sf | 0.99673 | 0.99673 | met on the schematic |
-| Gain at fs, codes per LSB of input | at least 0 | 0.99578 |  | fs | 0.99578 | 0.99578 | met on the schematic |
-| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.06778 |  | ss | 0.05341 | 0.06778 | met on the schematic |
-| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001782 |  | fs | 2.942e-06 | 0.0001782 | met on the schematic |
+| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.5732 | LSB | fs | 0.0738 | 0.5732 | met on the schematic |
+| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 7.112 | LSB | sf | 0.568 | 7.112 | met on the schematic |
+| Gain at tt, codes per LSB of input | at least 0 | 1.0021 |  | tt | 1.0021 | 1.0021 | met on the schematic |
+| Gain at ss, codes per LSB of input | at least 0 | 0.99995 |  | ss | 0.99995 | 0.99995 | met on the schematic |
+| Gain at ff, codes per LSB of input | at least 0 | 0.99272 |  | ff | 0.99272 | 0.99272 | met on the schematic |
+| Gain at sf, codes per LSB of input | at least 0 | 1.0041 |  | sf | 1.0041 | 1.0041 | met on the schematic |
+| Gain at fs, codes per LSB of input | at least 0 | 0.99747 |  | fs | 0.99747 | 0.99747 | met on the schematic |
+| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.06394 |  | fs | 0.05648 | 0.06394 | met on the schematic |
+| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001881 |  | fs | 2.5e-06 | 0.0001881 | met on the schematic |
 | Share of 30 mismatch samples that fire exactly one write pulse (29 of 30 needed) | at least 0.966 | 1 |  | ss, mean of 30 samples | 1 | 1 | met on the schematic |
 | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | ss sample 1 | 1 | 1 | met on the schematic |
-| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 11.273 | LSB | tt, sigma of 30 samples | 11.273 | 11.273 | met on the schematic |
+| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 11.506 | LSB | tt, sigma of 30 samples | 11.506 | 11.506 | met on the schematic |
 | Bits of a stored word read wrong after a 1 ms hold | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic |
 | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 147.18 | uV | ff temp=70 | 131.4 | 147.18 | met on the schematic |
 | Conversion energy less the Gray-bus drive, from the model | at most 0.6 |  | nJ |  |  |  | not measured |
 | Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 |  |  |  |  |  | not measured |
 | Model code against the transistor code at the same inputs, worst | at most 2 |  | LSB |  |  |  | not measured |
-| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 2.24 | LSB | tt | 2.24 | 2.24 | met on the schematic |
+| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 3.9 | LSB | tt | 3.9 | 3.9 | met on the schematic |
 | 1 where exactly one write pulse fired and the word read equals the bus at its edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 4.54 | LSB | sf | 0.47 | 4.54 | met on the schematic |
+| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 7.05 | LSB | sf | 0.81 | 7.05 | met on the schematic |
 | 1 where each frame's word, Gray 101010101010 and 010101010101, reads back as written | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 55.892 | deg | ff | 55.892 | 87.581 | met on the schematic |
+| Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 55.668 | deg | ff | 55.668 | 87.359 | met on the schematic |
 | Checks failed by the sequencer's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown (X or Z) after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
@@ -77,12 +77,12 @@ logic and flow rows are not built yet.
 | Model dynamic range: full swing over read noise | at least 74 |  | dB |  |  |  | not measured (stretch) |
 | Ten times full-scale current: the last 32 codes and force store 4095 | at least 4095, at most 4095 | 4095 |  | tt | 4095 | 4095 | met on the schematic |
 | That pixel fires exactly one write pulse, in force | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 5.115 | LSB | sf | 0.886 | 5.115 | met on the schematic |
+| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.26 | LSB | sf | 1.458 | 7.26 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert, and the word read equals the bus at WRT's fall | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each of the five linearity inputs fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each FPN sample fires exactly one write pulse, in convert, so its code is its crossing's | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | The window's pixel fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | at least -40, at most 40 | 4.69 | LSB | sf | 1.19 | 4.69 | met on the schematic |
+| A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | at least -40, at most 40 | 7.31 | LSB | sf | 0.86 | 7.31 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert (not at RLAT's fall) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 The drawn core's own configuration (signoff/kp_pixel.toml) in the same run:

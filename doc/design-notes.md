@@ -233,8 +233,8 @@ by `make unit BENCH=name CORNER=corner`.
     alone on wells 0.04 um apart and small gate pads. Fix: columns kept clear of the plate, stubs
     bridged, track-high port patches, each row's well painted in every cell that has a device in it.
 52. **The first drawing was 1786 um2 against a 900 um2 plan**, half of the comparator's height in
-    routing channels. Compacted in seven steps to 37.7 x 34.5 um (1299 um2, signoff/kp_pixel.toml
-    passes, the planted via fault still caught): memory pitch 1.95 to 1.30 um with metal2 VSS
+    routing channels. Compacted in seven steps to 37.7 x 34.5 um (1299 um2; signoff/kp_pixel.toml
+    passes with the planted via fault caught in the clean-clone run of commit fa67468): memory pitch 1.95 to 1.30 um with metal2 VSS
     straps in place of a tap row a bit, channel pitch 0.47 to 0.42 um except beside VX and INT,
     channels reordered so VSS lies between D2 and VX (VX to D2 1.21 to 0.86 fF), the MIM
     generator's strip to metal4 cut so INT reaches the plate in metal3, and the rows' body
@@ -249,23 +249,24 @@ by `make unit BENCH=name CORNER=corner`.
 `make crossed` ran each block's shortest benches once at five crossed corners (corners/crossed.toml):
 ss_hot (ss 1.6 V 70 C), ff_hot_low (ff 1.6 V 70 C), ff_cold (ff 1.98 V 0 C), ss_rc_low (ss 1.6 V 0 C,
 res and cap low) and ff_rc_high (ff 1.98 V 70 C, res and cap high). The run was made at commit
-37556fc, on which the pixel benches (window, overrange, stability) used the extracted core and the
+fa67468, on which the pixel benches (window, overrange, stability) use the extracted core and the
 unit decks the schematic leaves. No block stopped working and no row was missed; the clamp's level
 after 50 us at ten times full scale comes 1 mV under its 0.3 V target at ff_cold, and its first dip
-goes below 0 V there and at ss_rc_low (note 39).
+goes below 0 V there and at ss_rc_low (note 39). An earlier run, at commit 37556fc before the core
+was compacted and EN moved, gave the same verdicts.
 
 | block | figure | ss_hot | ff_hot_low | ff_cold | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | kp_front | reset error, mV (front_reset) | -0.0067 | -0.0045 | -0.0027 | -0.0038 | -0.0047 |
 | kp_front | clamp: INT after 50 us at 10x, V (front_clamp) | 0.390 | 0.377 | 0.299 | 0.341 | 0.342 |
 | kp_front | clamp: first dip at 10x, V | 0.103 | 0.148 | -0.026 | -0.010 | 0.084 |
-| kp_front | clamp: first dip at 100x, V | -0.077 | -0.034 | -0.160 | -0.161 | -0.078 |
-| kp_front, kp_colbit | least phase margin, deg (stability) | 57.0 | 79.0 | 87.0 | 87.6 | 53.5 |
-| kp_sample | AZ injection, worst of 30 samples, mV (front_inj; row at most 2) | -0.72 | -0.98 | -1.09 | -0.86 | -0.91 |
-| kp_comp | current 50 mV before the crossing over the peak (comp_window) | 0.084 | 0.065 | 0.049 | 0.060 | 0.062 |
-| kp_comp | dark pixel: one pulse after the crossing, delay us (comp_dark) | 0.49 | 0.20 | 1.05 | 1.18 | 0.49 |
-| kp_mem, kp_colbit | stored 0 rise while the line steps to VDDB, mV (mem_rw; both bits read right) | 51 | 23 | 69 | 91 | 29 |
-| pixel | window: before_ratio (row at most 0.1) | 0.077 | 0.066 | 0.061 | 0.061 | 0.055 |
+| kp_front | clamp: first dip at 100x, V | -0.077 | -0.034 | -0.161 | -0.162 | -0.078 |
+| kp_front, kp_colbit | least phase margin, deg (stability) | 55.9 | 79.0 | 87.0 | 87.6 | 53.6 |
+| kp_sample | AZ injection, worst of 30 samples, mV (front_inj; row at most 2) | -0.72 | -0.99 | -1.10 | -0.86 | -0.91 |
+| kp_comp | current 50 mV before the crossing over the peak (comp_window) | 0.084 | 0.066 | 0.049 | 0.058 | 0.059 |
+| kp_comp | dark pixel: one pulse after the crossing, delay us (comp_dark) | 0.48 | 0.20 | 1.06 | 1.18 | 0.49 |
+| kp_mem, kp_colbit | stored 0 rise while the line steps to VDDB, mV (mem_rw; both bits read right) | 56 | 28 | 74 | 98 | 31 |
+| pixel | window: before_ratio (row at most 0.1) | 0.076 | 0.074 | 0.063 | 0.057 | 0.062 |
 | pixel | overrange: code (row 4095), one pulse in force | 4095 | 4095 | 4095 | 4095 | 4095 |
 
 ## Extracted core joined
@@ -277,33 +278,47 @@ goes below 0 V there and at ss_rc_low (note 39).
     10 mV at sf: with EN on only two cycles before AZ opened, NT was still rising by 0.26 V as AZ
     opened and pushed VX up 50 mV through the input device's gate (dark, sf: the pixel never
     crossed in its window). Fix: kp_seq turns EN on eight cycles (1.6 us) before AZ opens, so NT
-    settles from any parked level first (dark, sf, extracted: 7.1 LSB, one pulse), and linearity's
-    first frame now reads within 0.7 LSB of the same input one frame later, so that bench lost its
+    settles from any parked level first (signoff sim of dark at sf on the extracted core, commit
+    3be5c49: 7.1 LSB, one pulse), and linearity's first frame now reads within 0.7 LSB of the same
+    input one frame later (whole sign-off run of commit 1b8b85f), so that bench lost its
     leading frames.
 
 54. **Two mismatch draws at ss found no operating point on the extracted core**, so ngspice fell
     back to a transient one and left every sequencer line at half VDD for the whole run: mc_write's
-    samples 12 and 25 never fired and counted as misses (write_once 28 of 30). With gmin 1e-15 the
-    Newton, gmin and source stepping all failed under the sign-off's ngspice settings; at 1e-14
-    both draws converge at once, and gmin then leaks VX and a storage node by about 0.01 pA (notes
+    samples 12 and 25 (signoff sim at ss, commit 3be5c49) never fired and counted as misses
+    (write_once 28 of 30). With gmin 1e-15 the Newton, gmin and source stepping all failed under
+    the sign-off's ngspice settings; at 1e-14 both draws converge at once, and gmin then leaks VX and a storage node by about 0.01 pA (notes
     5 and 18). Fix: gmin 1e-14 for every bench, and the frame scripts now stop with an error on a
     transient operating point instead of reporting a pixel that did not fire.
 
-55. **A false write pulse at sf in linearity, on the extracted core.** WRT rose twice 24 ns apart
-    (n_wrt 2): 20 ns before the real set, with SET at 0.02 V, one 7.8 ns step took Q to 0.69 V and
-    WRT to 1.38 V, and the next steps brought them back. In a long step the latch's middle state
+55. **A false write pulse at sf in linearity, on the extracted core** (whole sign-off run of commit
+    1b8b85f). WRT rose twice 24 ns apart (n_wrt 2): 20 ns before the real set, with SET at 0.02 V,
+    one 7.8 ns step took Q to 0.69 V and WRT to 1.38 V, and the next steps brought them back. In a long step the latch's middle state
     solves the step's equations, and the step control let it pass because the latch nodes hold a
     few fC, under the default 1e-14 C floor (chgtol). This is the flip of note 45, which the 20 ns
     longest step had only made rarer. Fix: chgtol 1e-16 for every bench. With it the same frames
-    write one pulse each, and the longest step goes back to 100 ns, which costs 4 % more time
-    points than the old settings on that deck.
+    (that run's deck rerun to 162 us) write one pulse each, and the longest step goes back to
+    100 ns, which costs 4 % more time points there than the old settings; a whole-ramp typ takes
+    34 min on one thread (signoff sim at commit 76adae8).
+
+56. **Where a frame's time goes.** On copies of the dark deck at tt with the extracted core (commit
+    3be5c49, one ngspice thread), the twelve column bits take about 85 % of the time: 324
+    transistors, each with five inner nodes (the kit's body resistor network and the schematic's
+    nrd and nrs), against a pixel whose extracted devices carry neither nrd nor nrs. The deck took
+    37-45 s whole and 4.7 s with the column replaced by 1 kOhm and 1.5 pF a bus line (an experiment
+    only: the benches keep the column). A whole-ramp frame makes about 49 time points and 170
+    Newton iterations a code; device evaluation is 69 % of the time and the sparse solver 19 %.
+    KLU saved 8 % but found no operating point for one mismatch draw at ss under gmin 1e-15, and
+    dropping nrd and nrs from the column saved 12 %; neither is used. Only linearity's leading
+    frames and fpn's window came down (signoff/pending, ci_time).
 
 ## Open problems
 
 - The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
-- A firing pixel kicks VREF by 0.4-2.1 mV through its 1 kOhm source (comp_window at the crossed
-  corners): to check with a column of pixels sharing VREF.
-- A stored '0' rises 23-91 mV while its bus line steps from VBL to VDDB (mem_rw at the crossed
+- A firing pixel kicks VREF by 4.5-6.5 mV through its 1 kOhm source (comp_window at the crossed
+  corners, commit fa67468; 0.4-2.1 mV before the step control of note 55 resolved the spike): to
+  check with a column of pixels sharing VREF.
+- A stored '0' rises 28-98 mV while its bus line steps from VBL to VDDB (mem_rw at the crossed
   corners), through the write device's overlap: harmless against the read's threshold.
 - The clamp's first dip reaches about 0 V at ten times full scale and -0.16 V at a hundred times
   before INT settles (note 39), and at ff_cold its level after 50 us is 0.299 V against the 0.3 V
