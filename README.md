@@ -21,9 +21,9 @@ kept beside the project ("Kaipix specification", "Kaipix architecture", "Kaipix 
 ```
 
 The pixel core is kp_front, kp_sample, kp_comp and kp_mem, drawn as one Magic cell, kp_pixel
-(layout/kp_pixel.tcl, `make layout`, 37.7 x 34.5 um), which is extracted flat and simulated in
-every pixel row. Its schematic level is netlist/kp_pixel.spice. Only the noise deck, which drives
-INT and VX directly, runs on the leaves' schematics. The column is twelve kp_colbit with 1.5 pF a bus line
+(layout/kp_pixel.tcl, `make layout`, 37.7 x 34.5 um), which is extracted flat and simulated in every
+pixel row. Its schematic level is netlist/kp_pixel.spice. Only the noise deck, which drives INT and
+VX directly, runs on the leaves' schematics. The column is twelve kp_colbit with 1.5 pF a bus line
 (netlist/kp_column.spice) and stays schematic. Each leaf is an xschem schematic in xschem/, exported
 to netlist/ by `make netlists`. Benches are plain ngspice decks in benches/, with three command
 benches (benches/frames.py for frame, linearity and mc_write, and benches/stability.py). The decks
@@ -36,8 +36,8 @@ failure and its fix, and doc/design_review.rst answers each review finding.
 ## Results
 
 From one `.ci/run` (which runs `make test`) on a clean clone of commit fa67468, 2026-12-20, 8 cores,
-CI=true, no HOME: 51.6 minutes and 263.0 core-minutes, against an aim of 30 minutes and 150
-(signoff/pending, ci_time). `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core
+CI=true, no HOME: 51.6 minutes and 263.0 core-minutes, against the project's CI budget of 30 minutes and 150
+core-minutes (signoff/pending, ci_time). `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core
 has no DRC error, matches its schematic in LVS, and the largest coupling from a bus line to VX in
 its extraction is 0 fF (area 1299 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF OPEN; its
 table, as signoff wrote it (spec/table.md), follows. Every pixel row ran on the extracted core

@@ -234,15 +234,16 @@ by `make unit BENCH=name CORNER=corner`.
     bridged, track-high port patches, each row's well painted in every cell that has a device in it.
 52. **The first drawing was 1786 um2 against a 900 um2 plan**, half of the comparator's height in
     routing channels. Compacted in seven steps to 37.7 x 34.5 um (1299 um2; signoff/kp_pixel.toml
-    passes with the planted via fault caught in the clean-clone run of commit fa67468): memory pitch 1.95 to 1.30 um with metal2 VSS
-    straps in place of a tap row a bit, channel pitch 0.47 to 0.42 um except beside VX and INT,
-    channels reordered so VSS lies between D2 and VX (VX to D2 1.21 to 0.86 fF), the MIM
-    generator's strip to metal4 cut so INT reaches the plate in metal3, and the rows' body
-    diffusions tied to their taps in local interconnect, which removed four supply tracks. A
-    metal3 VSS roof over the top two bits keeps BUS11 off C_S (2.7 aF without it). INT to NT rose
-    0.75 to 0.84 fF. The device cells alone take 580 um2; the column of C_S, the CG capacitor and
-    the memory is 34.5 um tall, and beside C_S a 30 x 30 um core leaves 522 um2 for 300 um2 of
-    comparator devices, a fill that rows and channels placed by hand do not reach.
+    passes with the planted via fault caught in the clean-clone run of commit fa67468): memory pitch
+    1.95 to 1.30 um with metal2 VSS straps in place of a tap row a bit, channel pitch 0.47 to 0.42
+    um except beside VX and INT, channels reordered so VSS lies between D2 and VX (VX to D2 1.21 to
+    0.86 fF; this note's couplings come from signoff extract of each step), the MIM generator's
+    strip to metal4 cut so INT reaches the plate in metal3, and the rows' body diffusions tied to
+    their taps in local interconnect, which removed four supply tracks. A metal3 VSS roof over the
+    top two bits keeps BUS11 off C_S (2.7 aF without it). INT to NT rose 0.75 to 0.84 fF. The device
+    cells alone take 580 um2; the column of C_S, the CG capacitor and the memory is 34.5 um tall,
+    and beside C_S a 30 x 30 um core leaves 522 um2 for 300 um2 of comparator devices, a fill that
+    rows and channels placed by hand do not reach.
 
 ## Crossed corners
 
@@ -274,43 +275,48 @@ was compacted and EN moved, gave the same verdicts.
 53. **The first frame after power-up read 56-150 LSB high at sf on the extracted core.** Parked, the
     comparator's tail node NT has no DC path and sinks to whatever the park leaves (0.04 V at the
     operating point, 1.24 V after a frame, lower after a long integration). The extraction adds the
-    input pair's well (14.5 fF to VSS) to NT, and from 0 V NT then took 0.49 us to settle within
-    10 mV at sf: with EN on only two cycles before AZ opened, NT was still rising by 0.26 V as AZ
-    opened and pushed VX up 50 mV through the input device's gate (dark, sf: the pixel never
-    crossed in its window). Fix: kp_seq turns EN on eight cycles (1.6 us) before AZ opens, so NT
-    settles from any parked level first (signoff sim of dark at sf on the extracted core, commit
-    3be5c49: 7.1 LSB, one pulse), and linearity's first frame now reads within 0.7 LSB of the same
-    input one frame later (whole sign-off run of commit 1b8b85f), so that bench lost its
-    leading frames.
+    input pair's well (14.5 fF to VSS) to NT, which slows its charge when EN rises. With EN on only
+    two cycles before AZ opened, NT was still rising by 0.26 V as AZ opened and pushed VX up 50 mV
+    through the input device's gate, and the pixel never crossed in its window (dark at sf on the
+    extracted core, commit 0aa7376, rerun with these nodes saved). From 0 V, NT takes 0.49 us to
+    settle within 10 mV at sf (the same deck at commit 3be5c49). Fix: kp_seq turns EN on eight
+    cycles (1.6 us) before AZ opens, so NT settles from any parked level first (signoff sim of dark
+    at sf on the extracted core, commit 3be5c49: 7.1 LSB, one pulse), and linearity's first frame
+    now reads within 0.7 LSB of the same input one frame later (whole sign-off run of commit
+    1b8b85f), so that bench lost its leading frames.
 
 54. **Two mismatch draws at ss found no operating point on the extracted core**, so ngspice fell
     back to a transient one and left every sequencer line at half VDD for the whole run: mc_write's
     samples 12 and 25 (signoff sim at ss, commit 3be5c49) never fired and counted as misses
-    (write_once 28 of 30). With gmin 1e-15 the Newton, gmin and source stepping all failed under
-    the sign-off's ngspice settings; at 1e-14 both draws converge at once, and gmin then leaks VX and a storage node by about 0.01 pA (notes
-    5 and 18). Fix: gmin 1e-14 for every bench, and the frame scripts now stop with an error on a
-    transient operating point instead of reporting a pixel that did not fire.
+    (write_once 28 of 30). With gmin 1e-15 the Newton, gmin and source stepping all failed under the
+    sign-off's ngspice settings; at 1e-14 both draws converge at once, and gmin then leaks VX and a
+    storage node by about 0.01 pA (notes 5 and 18). Fix: gmin 1e-14 for every bench, and the frame
+    scripts now stop with an error on a transient operating point instead of reporting a pixel that
+    did not fire.
 
 55. **A false write pulse at sf in linearity, on the extracted core** (whole sign-off run of commit
     1b8b85f). WRT rose twice 24 ns apart (n_wrt 2): 20 ns before the real set, with SET at 0.02 V,
-    one 7.8 ns step took Q to 0.69 V and WRT to 1.38 V, and the next steps brought them back. In a long step the latch's middle state
-    solves the step's equations, and the step control let it pass because the latch nodes hold a
-    few fC, under the default 1e-14 C floor (chgtol). This is the flip of note 45, which the 20 ns
-    longest step had only made rarer. Fix: chgtol 1e-16 for every bench. With it the same frames
-    (that run's deck rerun to 162 us) write one pulse each, and the longest step goes back to
-    100 ns, which costs 4 % more time points there than the old settings; a whole-ramp typ takes
-    34 min on one thread (signoff sim at commit 76adae8).
+    one 7.8 ns step took Q to 0.69 V and WRT to 1.38 V, and the next steps brought them back. In a
+    long step the latch's middle state solves the step's equations, and the step control let it pass
+    because the latch nodes hold a few fC, under the default 1e-14 C floor (chgtol). This is the
+    flip of note 45, which the 20 ns longest step had only made rarer. Fix: chgtol 1e-16 for every
+    bench. With it the same frames (that run's deck rerun to 162 us) write one pulse each, and the
+    longest step goes back to 100 ns, which costs 4 % more time points there than the old settings;
+    a whole-ramp typ takes 34 min on one thread (signoff sim at commit 76adae8).
 
 56. **Where a frame's time goes.** On copies of the dark deck at tt with the extracted core (commit
     3be5c49, one ngspice thread), the twelve column bits take about 85 % of the time: 324
-    transistors, each with five inner nodes (the kit's body resistor network and the schematic's
-    nrd and nrs), against a pixel whose extracted devices carry neither nrd nor nrs. The deck took
-    37-45 s whole and 4.7 s with the column replaced by 1 kOhm and 1.5 pF a bus line (an experiment
-    only: the benches keep the column). A whole-ramp frame makes about 49 time points and 170
-    Newton iterations a code; device evaluation is 69 % of the time and the sparse solver 19 %.
-    KLU saved 8 % but found no operating point for one mismatch draw at ss under gmin 1e-15, and
-    dropping nrd and nrs from the column saved 12 %; neither is used. Only linearity's leading
-    frames and fpn's window came down (signoff/pending, ci_time).
+    transistors, each with five inner nodes (the kit's body resistor network and the schematic's nrd
+    and nrs), against a pixel whose extracted devices carry neither nrd nor nrs. The deck took 37-45
+    s whole and 4.7 s with the column replaced by 1 kOhm and 1.5 pF a bus line (an experiment only:
+    the benches keep the column). A whole-ramp frame makes about 49 time points and 170 Newton
+    iterations a code; device evaluation is 69 % of the time and the sparse solver 19 %. KLU saved 8
+    % there but found no operating point for one mismatch draw at ss under gmin 1e-15; under gmin
+    1e-14 and chgtol 1e-16 it takes the dark deck from 58.9 to 45.5 s, and all 30 draws of mc_write
+    at ss and fpn at tt converge (signoff sim at commit 0ee9356 with KLU), so every bench now uses
+    it. Dropping nrd and nrs from the column saved 12 % (dark at tt, paired runs at commit a515a06)
+    and is not used, since the column's schematic keeps its diffusion resistance. Linearity's
+    leading frames and fpn's window came down as well (signoff/pending, ci_time).
 
 ## Open problems
 
