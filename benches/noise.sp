@@ -5,6 +5,8 @@ noise: noise referred to the integration node, an estimate from .noise plus kT/C
 * kT C_MOS/(C_S C_INT). Left out: detector, DI and shunt noise, ramp and VREF source noise, and
 * quantisation.
 .include benches/include/kp_bias.spi
+* ngspice's .noise runs only on the sparse solver, not on KLU.
+.options sparse
 Vdd vdd 0 {vdd}
 VREFs vref_s 0 {vdd - vrefdrop}
 RREF vref_s vref 1k

@@ -1,4 +1,6 @@
 kp_comp unit bench: first-stage noise at its crossing bias, referred to INT
+* ngspice's .noise runs only on the sparse solver, not on KLU.
+.options sparse
 .param drop=1.2 dropbc=1.2
 X1 VDD 0 VX VREF VBC VDD 0 0 WRT kp_comp
 Vdd VDD 0 {vdd}

@@ -314,9 +314,11 @@ was compacted and EN moved, gave the same verdicts.
     % there but found no operating point for one mismatch draw at ss under gmin 1e-15; under gmin
     1e-14 and chgtol 1e-16 it takes the dark deck from 58.9 to 45.5 s, and all 30 draws of mc_write
     at ss and fpn at tt converge (signoff sim at commit 0ee9356 with KLU), so every bench now uses
-    it. Dropping nrd and nrs from the column saved 12 % (dark at tt, paired runs at commit a515a06)
-    and is not used, since the column's schematic keeps its diffusion resistance. Linearity's
-    leading frames and fpn's window came down as well (signoff/pending, ci_time).
+    it, except the two .noise decks: ngspice refuses .noise under KLU, which voided the noise row in
+    the clean-clone run of commit 1dcee92, and those decks set the sparse solver themselves.
+    Dropping nrd and nrs from the column saved 12 % (dark at tt, paired runs at commit a515a06) and
+    is not used, since the column's schematic keeps its diffusion resistance. Linearity's leading
+    frames and fpn's window came down as well (signoff/pending, ci_time).
 
 ## Open problems
 
