@@ -42,7 +42,9 @@ has no DRC error, matches its schematic in LVS, and the largest coupling from a 
 its extraction is 0 fF (area 1299 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF OPEN; its
 table, as signoff wrote it (spec/table.md), follows. Every pixel row ran on the extracted core
 beside the column's schematic, which is why signoff's status reads "on the schematic"; the noise
-row alone ran on the leaves' schematics. The model, logic and flow rows are not built yet.
+row alone ran on the leaves' schematics. The model, logic and flow rows are not built yet. A later
+run on a clean clone of commit 9dad7d4, with the KLU solver in every deck but the .noise ones,
+took 42.1 minutes and 206.6 core-minutes and ended the same way.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
