@@ -13,6 +13,7 @@ bright: a bright pixel (swing 0.8 V) must write its own code, not Gray 0
 .param idet = 0
 .param vrst_v = 'vtop - 3277.5*lsb'
 .include benches/include/kp_frame.spi
+.include benches/include/kp_chain.spi
 .model kpseq d_source(input_file="$ROOT/build/logic/kp_seq_c160_i20_b3181.vec")
 .tran 2n {tend} 0 {tmax}
 .control

@@ -10,6 +10,7 @@ dark: a dark pixel (0.05 V of swing from reset) reads near the pedestal, 48 + 20
 .param idet = 'cint_nom*vin/(n_int*tclk)'
 .param vrst_v = 'vtop - ped'
 .include benches/include/kp_frame.spi
+.include benches/include/kp_chain.spi
 .model kpseq d_source(input_file="$ROOT/build/logic/kp_seq_c128_i250_b190.vec")
 .tran 2n {tend} 0 {tmax}
 .control

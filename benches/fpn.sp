@@ -9,6 +9,7 @@ fpn: midscale code of one mismatch sample, 160-code window around code 2048, at 
 .param idet = 0
 .param vrst_v = 'vtop - 2048.5*lsb'
 .include benches/include/kp_frame.spi
+.include benches/include/kp_chain.spi
 .model kpseq d_source(input_file="$ROOT/build/logic/kp_seq_c160_i20_b1968.vec")
 .tran 2n {tend} 0 {tmax}
 .control

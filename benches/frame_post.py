@@ -52,8 +52,14 @@ def capture(rows, root):
 
 
 def frame_figures(rows, root):
+    """Each frame's figures. A run of the pixel alone (out_gray -1) reads no word: its code is the
+    bus value at WRT's fall, and its read_ok is 0."""
+    alone = all(r["out_gray"] < 0 for r in rows)
+    if not alone and any(r["out_gray"] < 0 for r in rows):
+        sys.exit("frame_post: some frames of one run read a word and some did not")
+    words = [int(r["bus_code"]) for r in rows] if alone else capture(rows, root)
     out = []
-    for r, word in zip(rows, capture(rows, root)):
+    for r, word in zip(rows, words):
         bus = r["bus_code"]
         match = word == bus or (r["bus_mid"] == 1 and abs(word - bus) == 1)
         out.append({
@@ -61,7 +67,7 @@ def frame_figures(rows, root):
             "code_err_lsb": word - min(r["ideal"], 4095.0),
             "n_wrt": int(r["n_wrt"]), "one_conv": int(r["w1_conv"]),
             "one_force": int(r["w1_force"]), "bus_code": int(bus), "bus_mid": int(r["bus_mid"]),
-            "read_ok": int(r["w1_conv"] == 1 and match),
+            "read_ok": int(r["w1_conv"] == 1 and match and not alone),
             "settle_ns": r["settle_ns"], "vx_min_v": r["vx_min"], "iref_ua": r["iref_ua"]})
     return out
 

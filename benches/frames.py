@@ -2,7 +2,7 @@
 """Kaipix multi-frame benches as signoff command benches: linearity, mc_write and frame.
 
 Each run is one ngspice run of the frame harness (benches/include/kp_frame.spi with the pixel and
-the column), driven by kp_seq's own sequence: its Icarus image (make seq) writes the d_source
+the column, or the pixel alone in runs that only locate a crossing), driven by kp_seq's own sequence: its Icarus image (make seq) writes the d_source
 vectors for the run's frames and, afterwards, captures each frame's word from the column word that
 the run sampled (benches/frame_post.py). Held start makes kp_seq repeat frames, so one run may hold
 several, each with its own window base and input. Every run includes $SIGNOFF_HEADER (models,
@@ -56,8 +56,10 @@ def pwl(points):
     return " ".join(f"{t:.9e} {v:.9e}" for t, v in points)
 
 
-def run(name, n_int, n_conv, frames):
-    """One ngspice run of len(frames) frames, each (base, vrst, idet); frame_post's figures."""
+def run(name, n_int, n_conv, frames, column=True):
+    """One ngspice run of len(frames) frames, each (base, vrst, idet); frame_post's figures.
+    Without the column (kp_bus_drive.spi) the run reads no word; runs that only find a crossing
+    take that form, at about a ninth of the time."""
     fdir = os.path.join(DIR, name)
     os.makedirs(fdir, exist_ok=True)
     with open(os.path.join(fdir, ".spiceinit"), "w") as f:
@@ -79,7 +81,8 @@ def run(name, n_int, n_conv, frames):
     tforce = tconv + n_conv * T
     tpark = tforce + 2 * T
     tframe = tpark + 6 * T - T0 + T
-    harness = inline("benches/include/kp_frame.spi")
+    chain = "kp_chain.spi" if column else "kp_bus_drive.spi"
+    harness = inline("benches/include/kp_frame.spi") + inline(f"benches/include/{chain}")
     # Ramp, reset level and detector current for each frame, each set in the cycle before its
     # reset (the pixel is in reset from then on).
     ramp, vrst, idet = [], [], []
@@ -169,7 +172,7 @@ def linearity():
 
     cur = cint_tt * swing(2048.5) * LSB / (n_int * T)
     for k in range(2):
-        (probe,), _ = run(f"probe{k}", n_int, 128, [(1984, vrst, cur)])
+        (probe,), _ = run(f"probe{k}", n_int, 128, [(1984, vrst, cur)], column=False)
         cur *= swing(2048.5) / swing(probe["ideal"])
         # the code gives the offset only where the probe converted inside its window; else run
         # it again at the corrected current, which lands at code 2048.5
@@ -212,7 +215,7 @@ def mc_write():
     """
     base, c_x = 2016, None
     for k in range(3):
-        (f,), (m,) = run(f"coarse{k}", 20, 64, [(base, VTOP - 2048.5 * LSB, 0.0)])
+        (f,), (m,) = run(f"coarse{k}", 20, 64, [(base, VTOP - 2048.5 * LSB, 0.0)], column=False)
         if f["n_wrt"] >= 1 and 0 <= m["wf_code"] < 64:
             c_x = int(f["bus_code"])
             break
@@ -259,10 +262,10 @@ def frame():
         return ideal - (VTOP - vrst) / LSB
 
     cur = [cint_nom * swing(c + 0.5) * LSB / (n_int * T) for c in words]
-    figs, _ = run("probe", n_int, 32, [(c - 64, vrst, i) for c, i in zip(words, cur)])
+    figs, _ = run("probe", n_int, 32, [(c - 64, vrst, i) for c, i in zip(words, cur)], column=False)
     cur = [i * swing(c + 0.5) / swing(f["ideal"]) for c, i, f in zip(words, cur, figs)]
     loc = [(c - 64, vrst, i) for c, i in zip(words, cur)]
-    figs, rows = run("locate", n_int, 128, loc)
+    figs, rows = run("locate", n_int, 128, loc, column=False)
     for c, f in zip(words, figs):
         if f["one_conv"] != 1:
             sys.exit(f"frames: the locating frame for code {c} fired no single pulse in convert")

@@ -8,6 +8,7 @@ overrange: ten times full-scale detector current; the last 32 codes and force mu
 .param idet = '10*cint_nom*1.0/(n_int*tclk)'
 .param vrst_v = 'vtop - ped'
 .include benches/include/kp_frame.spi
+.include benches/include/kp_chain.spi
 .model kpseq d_source(input_file="$ROOT/build/logic/kp_seq_c32_i250_b4064.vec")
 .tran 2n {tend} 0 {tmax}
 .control

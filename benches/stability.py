@@ -164,7 +164,7 @@ def main():
         levels += f".include {ROOT}/netlist/kp_pixel.spice\n"
     levels += f".include {ROOT}/netlist/kp_column.spice\n"
     head = (bench_text("kp_bias.spi") + PARAMS + bench_text("kp_sources.spi") + levels
-            + bench_text("kp_chain.spi"))
+            + bench_text("kp_pixel_chain.spi") + bench_text("kp_chain.spi"))
 
     # clamp: integrate phase, reset off, AZ on, comparator parked, bus lines driven to VBL
     net, cell, g = break_loop(base, ["kp_front", "kp_pixel"], "CG", "INT", "clamp")

@@ -10,6 +10,7 @@ typ: the whole pixel and column with kp_seq over all 4096 codes, at VIN of swing
 .param idet = 'cint_nom*vin/(n_int*tclk)'
 .param vrst_v = 'vtop - ped'
 .include benches/include/kp_frame.spi
+.include benches/include/kp_chain.spi
 .model kpseq d_source(input_file="$ROOT/build/logic/kp_seq_c4096_i250_b0.vec")
 .tran 2n {tend} 0 {tmax}
 .control

@@ -13,6 +13,7 @@ window: pixel supply current code by code, ramp from the crossing +60 mV to -60 
 .param idet = 0
 .param vrst_v = 'vtop - 2048.5*lsb'
 .include benches/include/kp_frame.spi
+.include benches/include/kp_bus_drive.spi
 .model kpseq d_source(input_file="$ROOT/build/logic/kp_seq_c512_i20_b1794.vec")
 .tran 2n {tend} 0 {tmax}
 .control

@@ -2,7 +2,8 @@
 """Checks the frame measurements (kp_frame_meas.ctl and frame_post.py) on ideal stand-ins.
 
 Each case runs tests/cases/frame_meas.sp with its parameters and compares n_wrt, one_conv, bus_mid
-and read_ok with what the case must give. Exits non-zero on any difference or failed run.
+and read_ok (for a run of the pixel alone, its code too) with what the case must give. Exits
+non-zero on any difference or failed run.
 """
 import os
 import re
@@ -30,6 +31,8 @@ CASES = {
     "settled, neighbour word": ({"t_wrt": MID, "c_out": C + 1}, {"bus_mid": 0, "read_ok": 0}),
     "pulse in force": ({"t_wrt": TCONV + 64 * T + 50e-9, "c_bus": 1063, "c_out": 1063},
                        {"n_wrt": 1, "one_conv": 0, "one_force": 1, "read_ok": 0}),
+    "pixel alone": ({"t_wrt": MID, "c_out": C + 3, "column": 0},
+                    {"n_wrt": 1, "one_conv": 1, "code": C, "read_ok": 0}),
 }
 
 

@@ -1,19 +1,7 @@
-.include netlist/kp_pixel.spice
+.include benches/include/kp_pixel_chain.spi
 .include netlist/kp_column.spice
-XPIX vddp 0 det vbdi vrst rst_n vab ramp vref vbc az ad en rlat force rd
-+ bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11 kp_pixel
 XCOL vddc vddb 0 vbl vcl vbp enw colon
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
 + bus0 bus1 bus2 bus3 bus4 bus5 bus6 bus7 bus8 bus9 bus10 bus11
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 kp_column
-
-* Row driver of every sequencer line: a standard cell's output resistance, about 1 kOhm (a
-* sky130_fd_sc_hd buf_2 near mid-rail), then the row wire: 640 pixels at 30 um, 19.2 mm of met2
-* 0.28 um wide (8.6 kOhm) with 0.1 fF/um and about 1 fF of gate from each other pixel or column
-* (2.6 pF), as one pi section.
-.subckt kp_rowline in out
-RDRV in near 1k
-CNEAR near 0 1.3p
-RWIRE near out 8.6k
-CFAR out 0 1.3p
-.ends
+.csparam column_c = 1

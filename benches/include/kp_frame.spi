@@ -22,14 +22,12 @@ VRAMPs ramp_s 0 pwl(0 {vw0} {tconv} {vw0} {tforce} {vw0 - n_conv*lsb}
 + {tpark} {vw0 - n_conv*lsb} {tpark + 20n} {vtop})
 RRAMP  ramp_s ramp 1k
 
-.include benches/include/kp_chain.spi
-
 * The sequence: kp_seq's outputs, from Icarus (logic/kp_seq_cosim.sv) through d_source. A deck
 * names its vector file in the model kpseq; frames.py writes one for each run.
 ASEQ [d_rd d_colon d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
 + d_enw d_force d_rlat d_en d_ad d_az d_rstn] kpseq
 
-* Each line leaves a logic level with 2 ns edges, then the row driver (kp_chain.spi).
+* Each line leaves a logic level with 2 ns edges, then the row driver (kp_pixel_chain.spi).
 .model kp_dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 ASEQOUT [d_rd d_colon d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
 + d_enw d_force d_rlat d_en d_ad d_az d_rstn]

@@ -10,6 +10,7 @@
 *   wf_code    WRT's fall in codes from convert start (where in its code the pulse ended)
 *   out_gray   the column's OUT lines 4 ns before the capture edge, as a Gray number
 *   settle_ns  capture edge less the last OUT crossing after RD rose (the read's margin)
+*              (out_gray and settle_ns are -1 in a run of the pixel alone, kp_bus_drive.spi)
 *   vx_min     VX's minimum in convert and force;  iref_ua  VREF's largest current
 let toff = 0
 let basef = base_c
@@ -51,24 +52,28 @@ if t_wf1 gt 0
     let bus_code = bus_code + bprev*2^$k
   end
 end
-* The column word as kp_seq samples it, 4 ns before the capture edge.
-let tsmp = toff + tcap_c - 4n
-let out_gray = 0
-foreach k 11 10 9 8 7 6 5 4 3 2 1 0
-  meas tran obit find v(out$k) at=$&tsmp
-  let out_gray = out_gray + (obit gt vh)*2^$k
-end
-* Read margin: no crossing after RD rose counts the whole strobe.
-let tr0 = toff + trd_c
-let t_last = tr0
-foreach k 11 10 9 8 7 6 5 4 3 2 1 0
-  let t_settle = -1
-  meas tran t_settle when v(out$k)=$&vh cross=LAST from=$&tr0 to=$&tf1
-  if t_settle gt t_last
-    let t_last = t_settle
+* The column word as kp_seq samples it, 4 ns before the capture edge, and the read margin.
+let out_gray = -1
+let settle_ns = -1
+if column_c
+  let tsmp = toff + tcap_c - 4n
+  let out_gray = 0
+  foreach k 11 10 9 8 7 6 5 4 3 2 1 0
+    meas tran obit find v(out$k) at=$&tsmp
+    let out_gray = out_gray + (obit gt vh)*2^$k
   end
+  * Read margin: no crossing after RD rose counts the whole strobe.
+  let tr0 = toff + trd_c
+  let t_last = tr0
+  foreach k 11 10 9 8 7 6 5 4 3 2 1 0
+    let t_settle = -1
+    meas tran t_settle when v(out$k)=$&vh cross=LAST from=$&tr0 to=$&tf1
+    if t_settle gt t_last
+      let t_last = t_settle
+    end
+  end
+  let settle_ns = (tf1 - t_last)*1e9
 end
-let settle_ns = (tf1 - t_last)*1e9
 meas tran vx_min min v(xpix.vx) from=$&tc to=$&tf1
 let iref = abs(v(vref_s) - v(vref))/1000
 meas tran iref_max max iref from=$&tf0 to=$&tf1

@@ -87,6 +87,8 @@ XO11 out11 out_line k=11 c={c_out}
 .csparam nconv_c = {n_conv}
 .csparam nint_c = {n_int}
 .csparam vtop_c = {vtop}
+.param column = 1
+.csparam column_c = {column}
 .tran 2n {tend} 0 20n
 .control
 run
