@@ -324,11 +324,14 @@ was compacted and EN moved, gave the same verdicts.
     coarse frames and frame's probe and locating runs only find a crossing or measure the pixel's
     own supply, yet each simulated the twelve column bits (note 56). They now run the pixel alone
     (benches/include/kp_bus_drive.spi: each bus line driven from VBL to VDD through 300 Ohm onto
-    its 1.5 pF), and every run that reads a word keeps the column. With signoff sim on this tree,
-    window at tt went from 188 s to 30 s with the same figures (before_ratio 0.06284 and 0.06285),
-    mc_write at ss from about 106 s to 31 s a sample, and frame at tt takes 176 s; main_corners at
-    tt moved from 3.73 to 3.88 LSB, since the locating run now places the input from a bus whose
-    levels differ by the column's clamp, and linearity's inl_lsb at tt is 0.2965 against 0.3021.
+    its 1.5 pF), and every run that reads a word keeps the column. With signoff sim at tt, window
+    went from 188 s (commit b53643f) to 30 s (commit 52bd916) with the same figures (before_ratio
+    0.06284 and 0.06285). mc_write at ss takes 31 s a sample, where the clean-clone run of commit
+    9dad7d4 took about 80 s a sample on a loaded machine (its run folders' times), and frame at tt
+    takes 176 s. main_corners at tt
+    moved from 3.73 LSB (that clean-clone run) to 3.88 LSB, since the locating run now places the
+    input from a bus whose levels differ by the column's clamp; linearity's inl_lsb at tt is
+    0.2965 against 0.3021.
 
 ## Open problems
 
