@@ -146,7 +146,8 @@ proc row {id orient ytop body devs {strap ""}} {
     set xs {}
     set straps {}
     foreach d $devs {
-        lassign $d name model w l x nets owner
+        lassign $d name model w l x nets owner slot
+        if {$slot eq ""} { set slot $l }
         if {$orient eq "top"} {
             dev $name $model $x $line $w $l top $owner
             set sd [expr {$line + 0.1}]
@@ -166,7 +167,7 @@ proc row {id orient ytop body devs {strap ""}} {
             }
         }
         lappend pins [list $ng $x [pin $name gy] $gs $id]
-        lappend xs [expr {$x - $l / 2.0 - 0.29}] [expr {$x + $l / 2.0 + 0.29}]
+        lappend xs [expr {$x - $slot / 2.0 - 0.29}] [expr {$x + $slot / 2.0 + 0.29}]
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
@@ -308,10 +309,12 @@ proc seq {x0 gap specs} {
     set out {}
     set x $x0
     foreach s $specs {
-        lassign $s name model w l nets owner
-        set x [expr {$x + $l / 2.0 + 0.29}]
-        lappend out [list $name $model $w $l $x $nets $owner]
-        set x [expr {$x + $l / 2.0 + 0.29 + $gap}]
+        # slot: a device drawn shorter than the room it keeps, so that the pins after it stay put
+        lassign $s name model w l nets owner slot
+        if {$slot eq ""} { set slot $l }
+        set x [expr {$x + $slot / 2.0 + 0.29}]
+        lappend out [list $name $model $w $l $x $nets $owner $slot]
+        set x [expr {$x + $slot / 2.0 + 0.29 + $gap}]
     }
     return $out
 }
@@ -346,7 +349,7 @@ set prowb [seq 1.0 0.4 [list \
     [list ML1 $p 0.84 0.35 {VDD SET LA}] [list ML2 $p 0.84 0.35 {LA FORCE LB}] \
     [list ML3 $p 0.84 0.35 {LB Q QB}] [list ML7 $p 0.84 0.35 {VDD RLAT LC}] \
     [list ML8 $p 0.84 0.35 {LC QB Q}] [list MD1P $p 0.42 1 {VDD Q DL1}] \
-    [list MD2P $p 0.42 4 {VDD DL1 DL2}] [list MO1P $p 0.42 0.35 {ON PK VDD}]]]
+    [list MD2P $p 0.42 3.3 {VDD DL1 DL2} {} 4] [list MO1P $p 0.42 0.35 {ON PK VDD}]]]
 set nrowa [seq 1.0 0.4 [list \
     [list M7 nfet_01v8_lvt 2 0.5 {N7 S1 S2}] [list M9N $n 0.42 0.5 {SET S2 VSS}] \
     [list MK1 $n 0.42 0.15 {VSS PK S1}] [list ML5 $n 0.42 0.35 {VSS FORCE QB}] \
@@ -359,7 +362,7 @@ set nrowa [seq 1.0 0.4 [list \
     [list FM3 nfet_01v8_lvt 0.42 0.15 {VDD CG INT} kp_front] [list FM1 $n 2 1 {DET VBDI INT} kp_front] \
     [list SM1 nfet_01v8_lvt 1 0.15 {RAMP AD INT} kp_sample]]]
 set nrowb [seq 1.0 0.4 [list \
-    [list MD1N $n 0.42 8 {VSS Q DL1}] [list MO1N $n 0.42 0.35 {VSS PK ON}] \
+    [list MD1N $n 0.42 6.5 {VSS Q DL1} {} 8] [list MO1N $n 0.42 0.35 {VSS PK ON}] \
     [list MCD1 $n 3 3 {VSS DL1 VSS}] [list MD2N $n 0.42 1 {DL2 DL1 VSS}] \
     [list MD3N $n 0.42 0.35 {VSS DL2 QDB}] [list MP2N $n 0.42 0.35 {VSS QDB PN}] \
     [list MP1N $n 0.42 0.35 {PN EN PK}] [list MCD2 $n 3 3 {VSS DL2 VSS}]]]

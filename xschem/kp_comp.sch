@@ -27,7 +27,8 @@ T {NOR RS latch, L 0.35 for ff 70 C leakage;
 RLAT clears, FORCE sets} 1320 140 0 0 0.2 0.2 {}
 T {delay: long-L halves and MOS
 gate capacitors set the pulse,
-20-60 ns at every corner} 2080 140 0 0 0.2 0.2 {}
+20-60 ns at every corner once
+extracted (drawn wiring adds 25 %)} 2080 140 0 0 0.2 0.2 {}
 T {WRT = Q and not delayed Q;
 driver for twelve write gates} 2780 220 0 0 0.2 0.2 {}
 T {PK = not (EN and QDB): parks and cuts
@@ -217,7 +218,7 @@ N 2040 40 2080 40 {lab=Q}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=MD1P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 2120 -100 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 40 0 0 {name=MD1N L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 40 0 0 {name=MD1N L=6.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 40 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 2120 70 0 1 {name=l66 lab=VSS}
 N 2120 -70 2120 -20 {lab=DL1}
@@ -235,7 +236,7 @@ N 2300 -20 2300 -100 {lab=DL1}
 N 2300 -100 2340 -100 {lab=DL1}
 N 2300 -20 2300 40 {lab=DL1}
 N 2300 40 2340 40 {lab=DL1}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 -100 0 0 {name=MD2P L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 -100 0 0 {name=MD2P L=3.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -130 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 2380 -100 0 1 {name=l72 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2360 40 0 0 {name=MD2N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

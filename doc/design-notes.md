@@ -333,6 +333,14 @@ was compacted and EN moved, gave the same verdicts.
     input from a bus whose levels differ by the column's clamp; linearity's inl_lsb at tt is
     0.2965 against 0.3021.
 
+58. **The write pulse was 63.2 ns wide at ss on the extracted core** (window bench, clean-clone run
+    of commit 9dad7d4), over the one-shot's 20-60 ns plan; the drawn wiring adds about 25 % to the
+    delay halves' load (50.8 ns at ss on the schematic, comp_window). Fix: the delay halves'
+    long devices shortened, MD1N from 8 to 6.5 um and MD2P from 4 to 3.3 um, each keeping its old
+    slot in the drawn row so that the channels' tracks still fit. The window bench at commit
+    52bd916 with this change gives 28.4 (ff) to 51.6 ns (ss) on the extracted core, kp_pixel's
+    sign-off passes, and mc_write at ss writes its code in 3 of 3 samples.
+
 ## Open problems
 
 - The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
