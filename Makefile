@@ -7,7 +7,7 @@ SCH := $(LEAVES:%=xschem/%.sch)
 .PHONY: netlists netlists-build
 # Export every leaf schematic to netlist/ (committed) ...
 netlists: netlists-build
-	cp build/netlists/*.spice netlist/
+	@cp build/netlists/*.spice netlist/
 # ... or only to build/netlists, where signoff's [[rebuilt]] compares them with the committed ones.
 netlists-build: $(SCH)
 	@rm -rf build/netlists; mkdir -p build/netlists
@@ -23,19 +23,20 @@ SEQ_VEC := $(SEQ_FRAMES:%=build/logic/kp_seq_%.vec)
 .PHONY: seq
 seq: $(SEQ_VVP) $(SEQ_VEC)
 build/logic/kp_seq_%.vvp: logic/kp_seq.sv logic/kp_seq_cosim.sv
-	@mkdir -p build/logic
-	n=$$(echo $* | sed 's/c\([0-9]*\)_i\([0-9]*\)/\1/'); i=$$(echo $* | sed 's/c\([0-9]*\)_i\([0-9]*\)/\2/'); \
+	@mkdir -p build/logic; echo "iverilog: kp_seq_$*.vvp"
+	@n=$$(echo $* | sed 's/c\([0-9]*\)_i\([0-9]*\)/\1/'); i=$$(echo $* | sed 's/c\([0-9]*\)_i\([0-9]*\)/\2/'); \
 	iverilog -g2012 -P kp_seq_cosim.N_CONV=$$n -P kp_seq_cosim.N_INT=$$i -s kp_seq_cosim -o $@ \
 	  logic/kp_seq.sv logic/kp_seq_cosim.sv
 .SECONDEXPANSION:
 build/logic/kp_seq_%.vec: build/logic/kp_seq_$$(word 1,$$(subst _b, ,$$*)).vvp
-	vvp -n $< +base0=$(word 2,$(subst _b, ,$*)) +vec=$@ > /dev/null
+	@echo "vvp: kp_seq_$*.vec"; vvp -n $< +base0=$(word 2,$(subst _b, ,$*)) +vec=$@ > /dev/null
 
 # The measurement scripts' own tests: the write-pulse bookkeeping and the loop margin.
 .PHONY: checks
 checks: seq
 	python3 tests/test_frame_meas.py
 	python3 tests/test_loop_margin.py
+	python3 tests/test_model_meas.py
 
 # designers' targets
 CONFIG := signoff/kaipix.toml
@@ -45,12 +46,17 @@ VDD ?= 1.6
 JOBS ?= $(shell nproc)
 .PHONY: typ corners mc test layout layout-draw model logic datasheet
 
-# The whole pixel (the drawn core, extracted) and column with kp_seq at typical, all 4096 codes
-# (about 35 minutes on one core): prints the latched code and the ideal.
+# The whole pixel (the drawn core, extracted) and column with kp_seq at typical, all 4096 codes,
+# at VIN volts of swing from reset: one ngspice run of about 25 minutes on one core. Ends with one
+# line: the word read, the ideal code and their difference.
 typ: netlists seq layout-draw
-	@echo "make typ: one whole-ramp frame at tt, VIN = $(VIN); about 35 minutes"
-	signoff sim $(CONFIG) typ --corner tt --at vin=$(VIN) --out build/typ | tee build/typ.log
-	@grep -o ' code=[0-9.e+-]*\| ideal=[0-9.e+-]*\|code_err_lsb=[0-9.e+-]*\|read_ok=[0-9]*\|settle_ns=[0-9.e+-]*' build/typ.log | tr '\n' ' '; echo
+	@echo "make typ: one whole-ramp frame at tt (drawn pixel core extracted, column, kp_seq), VIN = $(VIN) V;" \
+	  "one ngspice run of about 25 minutes from $$(date +%H:%M); the log is build/typ.log"
+	@signoff sim $(CONFIG) typ --corner tt --at vin=$(VIN) --out build/typ > build/typ.log 2>&1; \
+	  line=$$(grep -m1 '^typ tt.*: ' build/typ.log) || { tail -n 20 build/typ.log; echo "make typ: the run printed no figures" >&2; exit 1; }; \
+	  grep '^row ' build/typ.log; \
+	  field() { echo "$$line" | tr ',' '\n' | sed -n "s/^ *$$1=//p"; }; \
+	  echo "make typ: code $$(field code), ideal $$(field ideal), difference $$(field code_err_lsb) LSB (read_ok $$(field read_ok))"
 
 # The same at the five corners.
 corners: netlists seq layout-draw
@@ -72,8 +78,8 @@ test: netlists-build seq layout-draw checks
 # Draw the pixel core into build/layout (layout-draw), extract it flat, print each bus line's
 # coupling to VX, and redraw doc/layout.png.
 layout-draw:
-	@rm -rf build/layout; mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	@rm -rf build/layout; mkdir -p build/layout; echo "magic: the pixel core into build/layout"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/kp_pixel.tcl </dev/null >magic.log 2>&1
 	@grep 'drc errors' build/layout/magic.log || true
 	@test -f build/layout/kp_pixel.gds || { echo "make layout: the script stopped (build/layout/magic.log)" >&2; exit 1; }
@@ -84,8 +90,29 @@ layout: layout-draw
 	python3 layout/bus_coupling.py build/extracted/kp_pixel.spice
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/kp_pixel.gds doc/layout.png
 
-model logic datasheet:
-	@echo "make $@: not built yet (signoff/pending lists it)" >&2; exit 2
+# The model at tt: characterised from the drawn pixel core (extracted) and a column bit in short
+# ngspice runs, run over the 4096-code transfer in Icarus, and matched with three frames of the
+# whole chain: about 3 minutes on one core. Ends with one line: the transfer's INL and DNL and
+# the largest frame energy.
+model: netlists layout-draw
+	@echo "make model: the model bench at tt (characterisation, the 4096-code transfer, three frames" \
+	  "on transistors to match); about 3 minutes on one core from $$(date +%H:%M); the log is build/model.log"
+	@signoff sim $(CONFIG) model --corner tt -j 1 --out build/model > build/model.log 2>&1; \
+	  line=$$(grep -m1 '^model tt.*: ' build/model.log) || { tail -n 20 build/model.log; echo "make model: the run printed no figures" >&2; exit 1; }; \
+	  grep '^row ' build/model.log; \
+	  field() { echo "$$line" | grep -o "\b$$1=[^,]*" | cut -d= -f2; }; \
+	  echo "make model: INL $$(field inl_lsb) LSB, DNL $$(field dnl_lsb) LSB (endpoint fit), frame energy $$(field energy_nj) nJ"
+
+# kp_seq's self-checking bench and reset test, then the stock OpenROAD flow.
+logic:
+	bash logic/tb/run.sh
+	bash logic/flow/run.sh
+
+# doc/datasheet.md and its plots from the last sign-off run (make test) or the run folder RUN, with
+# the model's curves from that run's model bench or from the run folder MODEL_RUN.
+RUN ?= build/signoff/kaipix
+datasheet:
+	python3 scripts/datasheet.py $(RUN) $(if $(MODEL_RUN),--model $(MODEL_RUN))
 
 # Each block's shortest benches at the crossed corners (outside CI): slow and hot, fast and hot at
 # low supply, fast and cold, and passives skewed against the transistors.

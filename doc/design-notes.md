@@ -338,8 +338,36 @@ was compacted and EN moved, gave the same verdicts.
     delay halves' load (50.8 ns at ss on the schematic, comp_window). Fix: the delay halves'
     long devices shortened, MD1N from 8 to 6.5 um and MD2P from 4 to 3.3 um, each keeping its old
     slot in the drawn row so that the channels' tracks still fit. The window bench at commit
-    52bd916 with this change gives 28.4 (ff) to 51.6 ns (ss) on the extracted core, kp_pixel's
+    05f5d79 gives 28.4 (ff) to 51.6 ns (ss) on the extracted core, kp_pixel's
     sign-off passes, and mc_write at ss writes its code in 3 of 3 samples.
+
+## Real-number model
+
+59. **EN's kick on INT is larger in the first frame after power-up.** The model bench's front run
+    (seven pixels from the operating point) gave 1.29 fC at tt, but its conversion run's second and
+    third frames asked for 0.67 fC, and a model with the one kick read those frames' V(INT) as AZ
+    opens 0.75 mV (3 LSB) high. Parked, the tail node NT starts near ground at the operating point
+    and near 1.2 V after a frame (note 53), so EN turning it on draws more charge from INT through
+    the input devices the first time. Fix: the model keeps both kicks (enable_charge_first, then
+    enable_charge), and the match run's first frame, which starts from the operating point, reads
+    334 on transistors and in the model (signoff sim of the model bench at tt, working tree on
+    commit 05f5d79).
+60. **A pixel-alone run spent three quarters of its time on lines that nothing loaded.** The
+    model bench's conversion run (three frames of the pixel alone in the frame harness) took 31 s
+    at tt; without the twelve Gray row lines, which only the column loads, 23 s; with the bus lines
+    also held at VBL instead of following the Gray code through 300 Ohm onto 1.5 pF, 5.8 s, with
+    the write pulses within 20 ns and the staircase's currents within 1 % of the first run (the
+    run's deck by hand at tt, before commit 05f5d79). Fix: the model bench's pixel-alone runs leave
+    both out, since they read no stored code.
+61. **The model's decisions inside a code came up to a code and a half late.** Icarus evaluates a
+    forked task's arguments when the task starts, after the forking block has run on; the model
+    scheduled each crossing inside the ramp's next step from a distance that the block then moved
+    by half a step, so a crossing in the second half of a code waited for the next code's edge, and
+    the transfer's fine run was not monotonic (codes 2049, 2048, 2050, 2049 as the input rose, tt).
+    Fix: every forked task takes its arguments from variables that do not change after the fork;
+    the fine run's own transitions then lie within 0.03 LSB of the interpolated ones at every
+    corner. Icarus's $countones of an expression such as (b & a) also returned wrong counts; the
+    model counts a variable.
 
 ## Open problems
 
@@ -352,3 +380,8 @@ was compacted and EN moved, gave the same verdicts.
 - The clamp's first dip reaches about 0 V at ten times full scale and -0.16 V at a hundred times
   before INT settles (note 39), and at ff_cold its level after 50 us is 0.299 V against the 0.3 V
   target (crossed corners).
+- Conversion energy is about 1.0 nJ at ff and fs against 0.45 nJ at tt (the model bench at each
+  corner, working tree on commit 05f5d79); the energy row is judged at tt only. The comparator's
+  first stage and the column's read draw more there.
+- The flow times its fast corner on the kit's ff view at 1.95 V and -40 C, the fastest the kit
+  gives, 30 mV below the IP's top supply.
