@@ -10,6 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_meas  # noqa: E402
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -483,15 +486,19 @@ def par_table(par, points, x, y, path):
 
 
 def retention(par, path):
-    """The model's storage node after a hold: it falls from the level written at the droop rate
-    of that level (held at the table's ends), for the bus line low and high, and a bit reads 1
-    where its read current exceeds the column's reference."""
-    levels, droop_low = par_table(par, "droop", "droop_level", "droop_low", path)
-    _, droop_high = par_table(par, "droop", "droop_level", "droop_high", path)
+    """The model's storage nodes over a hold: each falls from the level written at the droop rate
+    of its present level (its table held at the ends), one table for the bus line low and one for
+    it high, and a bit reads 1 where its read current exceeds the column's reference."""
     store = {"1": par_value(par, "store_high", path), "0": par_value(par, "store_low", path)}
-    rates = {(bit, line): float(np.interp(level, levels, droop))
-             for bit, level in store.items()
-             for line, droop in (("low", droop_low), ("high", droop_high))}
+    hold = np.linspace(0.0, 5e-3, 501)
+    curves = {}
+    for line in ("low", "high"):
+        levels, droop = par_table(par, f"droop_{line}", f"droop_{line}_level", f"droop_{line}", path)
+        for bit, level in store.items():
+            v = [level]
+            for dt in np.diff(hold):
+                v.append(v[-1] - float(np.interp(v[-1], levels, droop)) * dt)
+            curves[(bit, line)] = np.array(v)
     read_level, read_current = par_table(par, "read", "read_level", "read_current", path)
     above = read_current - par_value(par, "column_reference", path)
     flips = np.nonzero(np.sign(above[:-1]) != np.sign(above[1:]))[0]
@@ -500,7 +507,7 @@ def retention(par, path):
     k = flips[0]
     threshold = read_level[k] - above[k] * (read_level[k + 1] - read_level[k]) / (
         above[k + 1] - above[k])
-    return {"store": store, "rates": rates, "threshold": threshold}
+    return {"store": store, "hold": hold, "curves": curves, "threshold": threshold}
 
 
 def read_table(path, width, what):
@@ -537,26 +544,25 @@ def axis_label(name):
     return name.replace("_", " ")
 
 
-def transitions(ideal, code):
-    order = np.argsort(ideal)
-    x, y = ideal[order], np.maximum.accumulate(np.round(code[order]).astype(int))
-    step = np.median(np.diff(x))
-    if step > 0.25:
-        raise Missing(f"the model's transfer steps its input by {step:.2f} LSB, and INL needs "
-                      f"0.25 LSB or less")
-    codes = np.arange(y[0] + 1, y[-1] + 1)
-    index = np.searchsorted(y, codes)
-    levels = (x[index - 1] + x[index]) / 2
-    inner = slice(1, -1)
-    slope, intercept = np.polyfit(codes[inner], levels[inner], 1)
-    return codes[inner], ((levels - (intercept + slope * codes)) / slope)[inner]
+def transitions(ideal, code_at_fall):
+    """INL of each code from the transfer's codes before rounding, with the model bench's own
+    arithmetic (transition levels between its inputs, endpoint line)."""
+    try:
+        levels = model_meas.levels_from_fall(list(code_at_fall), list(ideal))
+        first, last = min(levels), max(levels)
+        _, _, step = model_meas.linearity(levels, first, last, "endpoint")
+    except model_meas.MeasureError as error:
+        raise Missing(f"the model's transfer gives no INL: {error}") from None
+    offset = levels[first] - step * first
+    codes = np.arange(first, last + 1)
+    return codes, np.array([(levels[k] - (offset + step * k)) / step for k in codes])
 
 
 def read_model(model, corners):
     data = {}
-    header, transfer = read_table(model / "tt" / "transfer.csv", 2, "the model's transfer")
+    header, transfer = read_table(model / "tt" / "transfer.csv", 3, "the model's transfer")
     data["transfer"] = transfer
-    data["inl"] = transitions(transfer[:, 0], transfer[:, 1])
+    data["inl"] = transitions(transfer[:, 0], transfer[:, 2])
     data["match"] = {}
     for corner in corners:
         path = model / corner / "match.csv"
@@ -568,8 +574,11 @@ def read_model(model, corners):
                        ("crossing", "the extracted run's supply current at a crossing")):
         path = model / "tt" / f"{name}.csv"
         header, table = read_table(path, 2, what)
-        data[name] = (axis_label(header[0]), table[:, 0], np.abs(table[:, 1]) *
-                      microamps(header, path))
+        # against the ramp's distance where the file gives it, else its first column; the
+        # pixel's own current is the last column
+        x = next((k for k, h in enumerate(header) if h.startswith("distance")), 0)
+        data[name] = (axis_label(header[x]), table[:, x], np.abs(table[:, -1]) *
+                      microamps([header[0], header[-1]], path))
     path = model / "ff" / "kp_model_ff.par"
     data["droop"] = retention(read_par(path), path)
     return data
@@ -647,10 +656,10 @@ def plot_fpn(codes, out):
 
 
 def plot_droop(droop, out):
-    hold = np.linspace(0, 5e-3, 2)
+    hold = droop["hold"]
     fig, axis = plt.subplots(figsize=(4.8, 2.8), constrained_layout=True)
-    for (bit, line), rate in droop["rates"].items():
-        axis.plot(hold * 1e3, droop["store"][bit] - rate * hold,
+    for (bit, line), curve in droop["curves"].items():
+        axis.plot(hold * 1e3, curve,
                   color="C3" if bit == "1" else "C0", ls="-" if line == "low" else "--",
                   label=f"stored {bit}, bus line {line}")
     axis.axhline(droop["threshold"], color="0.3", ls=":", lw=1.0, label="read threshold")
@@ -738,7 +747,7 @@ def document(ctx, layout_link):
         "", table(["Pin", "Block", "Direction", "Level", "Driven by"], ctx["pins"]), "",
         "## Operating conditions", "",
         f"Kaipix runs from {number(min(vdd))} to {number(max(vdd))} V over {number(min(temp))} to "
-        f"{number(max(temp))} C. It is verified at these five corners.",
+        f"{number(max(temp))} C. Every row is simulated at the corners below that it names.",
         "", table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"],
                   [[c["name"], c["process"], number(c["vdd"]), number(c["temp"]),
                     passives(c)] for c in corners]), "",

@@ -25,65 +25,82 @@ The pixel core is kp_front, kp_sample, kp_comp and kp_mem, drawn as one Magic ce
 pixel row. Its schematic level is netlist/kp_pixel.spice. Only the noise deck, which drives INT and
 VX directly, runs on the leaves' schematics. The column is twelve kp_colbit with 1.5 pF a bus line
 (netlist/kp_column.spice) and stays schematic. Each leaf is an xschem schematic in xschem/, exported
-to netlist/ by `make netlists`. Benches are plain ngspice decks in benches/, with three command
-benches (benches/frames.py for frame, linearity and mc_write, and benches/stability.py). The decks
+to netlist/ by `make netlists`. Benches are plain ngspice decks in benches/, with command benches
+for frame, linearity and mc_write (benches/frames.py), stability (benches/stability.py) and the
+model (benches/model.py). Runs that read no word leave the column out (design notes, note 57). The decks
 take kp_seq's sequence from Icarus through d_source, and kp_seq's capture of the column word is
 replayed after each run (doc/design-notes.md, note 41). doc/design-notes.md keeps each design
 failure and its fix, and doc/design_review.rst answers each review finding.
+
+The real-number SystemVerilog model of the pixel and column (model/kp_pixel_model.sv) reads its
+parameters from one file a corner, which the model bench (benches/model.py) writes from short
+runs of the extracted core and a column bit at that corner. The bench then runs the model over
+the 4096-code transfer with kp_seq in Icarus, converts three inputs on transistors in short
+windows to compare, and gives the conversion energy, the current profile, the dynamic range and
+INL and DNL. kp_seq (logic/kp_seq.sv) has a self-checking bench around the model and a reset test
+in logic/tb/, and goes through the stock OpenROAD flow on sky130_fd_sc_hd with logic/flow/run.sh,
+which times the routed result at the slow and fast corners with a 5 % derate. The kit's fastest
+standard-cell view is at 1.95 V and -40 C, 30 mV below the IP's top supply.
 
 ![layout of kp_pixel](doc/layout.png)
 
 ## Results
 
-From one `.ci/run` (which runs `make test`) on a clean clone of commit fa67468, 2026-12-20, 8 cores,
-CI=true, no HOME: 51.6 minutes and 263.0 core-minutes, against the project's CI budget of 30 minutes and 150
-core-minutes (signoff/pending, ci_time). `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core
-has no DRC error, matches its schematic in LVS, and the largest coupling from a bus line to VX in
-its extraction is 0 fF (area 1299 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF OPEN; its
-table, as signoff wrote it (spec/table.md), follows. Every pixel row ran on the extracted core
-beside the column's schematic, which is why signoff's status reads "on the schematic"; the noise
-row alone ran on the leaves' schematics. The model, logic and flow rows are not built yet. A later
-run on a clean clone of commit 9dad7d4, with the KLU solver in every deck but the .noise ones,
-took 42.1 minutes and 206.6 core-minutes and ended the same way.
+From one `.ci/run` on a clean clone of commit 4b32abd, 2026-12-20, 8 cores, CI=true, no HOME.
+`make test` took 34.3 minutes and 151.0 core-minutes, against the project's CI budget of 30
+minutes and 150 core-minutes (signoff/pending, ci_time). `signoff run signoff/kp_pixel.toml` ended
+SIGNOFF PASS: the drawn core has no DRC error, matches its schematic in LVS, and the largest
+coupling from a bus line to VX in its extraction is 0 fF (area 1299 um2). `signoff run
+signoff/kaipix.toml` ended SIGNOFF PASS; its table, as signoff wrote it (spec/table.md), follows.
+Every pixel row ran on the extracted core beside the column's schematic, which is why signoff's
+status reads "on the schematic"; the noise row alone ran on the leaves' schematics. The model rows
+come from the real-number model, with parameters from the extracted core and the column's
+schematic at each corner, and the logic and flow rows from kp_seq in Icarus and in the stock flow.
+In that run the step after `make test`, `make datasheet`, stopped: its script wanted a finer
+transfer than the model bench writes. The script now takes the bench's own transition levels, and
+doc/datasheet.md was written by it from that same run. It gives every row's limit, min, typ at tt
+and max with the view it was simulated on, the pins with their bench levels, the phase table and
+the plots: the model's transfer and INL with the transistor codes, supply current, FPN histogram,
+retention droop and layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.5732 | LSB | fs | 0.0738 | 0.5732 | met on the schematic |
-| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 7.112 | LSB | sf | 0.568 | 7.112 | met on the schematic |
-| Gain at tt, codes per LSB of input | at least 0 | 1.0021 |  | tt | 1.0021 | 1.0021 | met on the schematic |
-| Gain at ss, codes per LSB of input | at least 0 | 0.99995 |  | ss | 0.99995 | 0.99995 | met on the schematic |
-| Gain at ff, codes per LSB of input | at least 0 | 0.99272 |  | ff | 0.99272 | 0.99272 | met on the schematic |
-| Gain at sf, codes per LSB of input | at least 0 | 1.0041 |  | sf | 1.0041 | 1.0041 | met on the schematic |
-| Gain at fs, codes per LSB of input | at least 0 | 0.99747 |  | fs | 0.99747 | 0.99747 | met on the schematic |
-| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.06394 |  | fs | 0.05648 | 0.06394 | met on the schematic |
-| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001881 |  | fs | 2.5e-06 | 0.0001881 | met on the schematic |
+| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.4376 | LSB | sf | 0.2122 | 0.4376 | met on the schematic |
+| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 6.906 | LSB | sf | 0.556 | 6.906 | met on the schematic |
+| Gain at tt, codes per LSB of input | at least 0 | 1.0024 |  | tt | 1.0024 | 1.0024 | met on the schematic |
+| Gain at ss, codes per LSB of input | at least 0 | 0.99991 |  | ss | 0.99991 | 0.99991 | met on the schematic |
+| Gain at ff, codes per LSB of input | at least 0 | 0.99321 |  | ff | 0.99321 | 0.99321 | met on the schematic |
+| Gain at sf, codes per LSB of input | at least 0 | 0.99547 |  | sf | 0.99547 | 0.99547 | met on the schematic |
+| Gain at fs, codes per LSB of input | at least 0 | 0.98894 |  | fs | 0.98894 | 0.98894 | met on the schematic |
+| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.06508 |  | ss | 0.05626 | 0.06508 | met |
+| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001882 |  | fs | 2.57e-06 | 0.0001882 | met |
 | Share of 30 mismatch samples that fire exactly one write pulse (29 of 30 needed) | at least 0.966 | 1 |  | ss, mean of 30 samples | 1 | 1 | met on the schematic |
 | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | ss sample 1 | 1 | 1 | met on the schematic |
-| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 11.506 | LSB | tt, sigma of 30 samples | 11.506 | 11.506 | met on the schematic |
+| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 10.919 | LSB | tt, sigma of 30 samples | 10.919 | 10.919 | met on the schematic |
 | Bits of a stored word read wrong after a 1 ms hold | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic |
 | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 147.18 | uV | ff temp=70 | 131.4 | 147.18 | met on the schematic |
-| Conversion energy less the Gray-bus drive, from the model | at most 0.6 |  | nJ |  |  |  | not measured |
-| Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 |  |  |  |  |  | not measured |
-| Model code against the transistor code at the same inputs, worst | at most 2 |  | LSB |  |  |  | not measured |
-| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 3.9 | LSB | tt | 3.9 | 3.9 | met on the schematic |
+| Conversion energy less the Gray-bus drive, from the model | at most 0.6 | 0.44821 | nJ | tt | 0.44821 | 0.44821 | met on the schematic |
+| Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 | 0.01343 |  | tt | 0.01343 | 0.01343 | met on the schematic |
+| Model code against the transistor code at the same inputs, worst | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 3.89 | LSB | tt | 3.89 | 3.89 | met on the schematic |
 | 1 where exactly one write pulse fired and the word read equals the bus at its edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 7.05 | LSB | sf | 0.81 | 7.05 | met on the schematic |
+| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 7.26 | LSB | sf | 0.76 | 7.26 | met on the schematic |
 | 1 where each frame's word, Gray 101010101010 and 010101010101, reads back as written | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 55.668 | deg | ff | 55.668 | 87.359 | met on the schematic |
-| Checks failed by the sequencer's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown (X or Z) after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Checks failed by the sequencer's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown (X or Z) after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.876 | ns | tt | 0.876 | 0.876 | met |
+| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.204 | ns | tt | 0.204 | 0.204 | met |
 | Bits of a stored word read wrong after a 4 ms hold | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic (stretch) |
-| Model dynamic range: full swing over read noise | at least 74 |  | dB |  |  |  | not measured (stretch) |
+| Model dynamic range: full swing over read noise | at least 74 | 75.773 | dB | ff | 75.773 | 77.315 | met on the schematic (stretch) |
 | Ten times full-scale current: the last 32 codes and force store 4095 | at least 4095, at most 4095 | 4095 |  | tt | 4095 | 4095 | met on the schematic |
 | That pixel fires exactly one write pulse, in force | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.26 | LSB | sf | 1.458 | 7.26 | met on the schematic |
+| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.26 | LSB | sf | 0.446 | 7.26 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert, and the word read equals the bus at WRT's fall | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each of the five linearity inputs fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each FPN sample fires exactly one write pulse, in convert, so its code is its crossing's | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| The window's pixel fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| The window's pixel fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met |
 | A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | at least -40, at most 40 | 7.31 | LSB | sf | 0.86 | 7.31 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert (not at RLAT's fall) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
@@ -95,13 +112,17 @@ The drawn core's own configuration (signoff/kp_pixel.toml) in the same run:
 
 ## Use
 
-Set-up: this machine's image has ngspice, xschem, Magic, Netgen, Icarus Verilog and the sky130A kit
-under $PDK_ROOT; `bash .ci/run` installs the rest (make, Python's numpy) where missing. Then:
+Set-up: this machine's image has ngspice, xschem, Magic, Netgen, Icarus Verilog, OpenROAD's flow
+(under $FLOW_HOME) and the sky130A kit under $PDK_ROOT; `bash .ci/run` installs the rest (make,
+Python's numpy and matplotlib) where missing. Then:
 
 ```
-make typ VIN=0.35          # whole pixel and column at typical, all 4096 codes: code, ideal, error
+make typ VIN=0.35          # whole pixel and column at typical, all 4096 codes (about 25 minutes): code, ideal, error
 make corners VIN=0.35      # the same at the five corners
-make mc SEEDS=30 VDD=1.6   # the whole chain over fixed-seed mismatch samples, 256-code window
+make mc SEEDS=30 VDD=1.6   # the whole chain over fixed-seed mismatch samples, 160-code window
+make model                 # the model bench at tt: INL, DNL and frame energy (about 3 minutes)
+make logic                 # kp_seq's bench and reset test, then the stock OpenROAD flow
+make datasheet             # doc/datasheet.md and its plots from the last make test
 make layout                # draw the pixel core, extract it, print each bus line's coupling to VX
 make netlists              # export the xschem leaves to netlist/
 make unit BENCH=comp_window CORNER=ss   # one deck of benches/unit/ at one corner
@@ -114,11 +135,11 @@ The test command, which CI runs through `.ci/run`:
 make test                  # the measurement scripts' tests, then signoff run on each configuration
 ```
 
-`make test` draws the core, runs tests/test_frame_meas.py and tests/test_loop_margin.py, prints
-signoff/pending, and runs `signoff run signoff/kp_pixel.toml` (DRC, LVS, extraction and the bus
-coupling row of the drawn core) and `signoff run signoff/kaipix.toml` (every row of the
-specification). `make model`, `make logic` and `make datasheet` stop with an error: those parts are
-not built yet, and signoff/pending lists them.
+`make test` draws the core, runs tests/test_frame_meas.py, tests/test_loop_margin.py and
+tests/test_model_meas.py, prints signoff/pending, and runs `signoff run signoff/kp_pixel.toml`
+(DRC, LVS, extraction and the bus coupling row of the drawn core) and `signoff run
+signoff/kaipix.toml` (every row of the specification, the model, logic and flow benches among
+them). After it, `.ci/run` writes the datasheet from that run with `make datasheet`.
 
 ## Sign-off
 

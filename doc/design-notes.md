@@ -385,3 +385,10 @@ was compacted and EN moved, gave the same verdicts.
   first stage and the column's read draw more there.
 - The flow times its fast corner on the kit's ff view at 1.95 V and -40 C, the fastest the kit
   gives, 30 mV below the IP's top supply.
+- The conversion energy includes the column's Gray pre-drivers, about 0.16 nJ a frame at tt, since
+  they run on the column supply; only the bus drivers' own supply VDDB is left out.
+- kp_seq sets a line's idle level and then its phase's level on the same clock edge, so an
+  event-driven bench sees a pulse of zero width on those lines at each edge. The registers and
+  the synthesised logic hold one value; the model and the logic bench act only on real changes.
+- Between frames that follow each other with start held, RST_N stays low for 11 cycles, the done
+  cycle and the 10 reset cycles (logic bench).
