@@ -23,13 +23,13 @@ kept beside the project ("Kaipix specification", "Kaipix architecture", "Kaipix 
 The pixel core is kp_front, kp_sample, kp_comp and kp_mem, drawn as one Magic cell, kp_pixel
 (layout/kp_pixel.tcl, `make layout`, 37.7 x 34.5 um), which is extracted flat and simulated in every
 pixel row. Its schematic level is netlist/kp_pixel.spice. Only the noise deck, which drives INT and
-VX directly, runs on the leaves' schematics. The column is twelve kp_colbit with 1.5 pF a bus line
+VX directly, runs on the leaves' schematics, in the noise row and inside the model bench. The column is twelve kp_colbit with 1.5 pF a bus line
 (netlist/kp_column.spice) and stays schematic. Each leaf is an xschem schematic in xschem/, exported
 to netlist/ by `make netlists`. Benches are plain ngspice decks in benches/, with command benches
 for frame, linearity and mc_write (benches/frames.py), stability (benches/stability.py) and the
-model (benches/model.py). Runs that read no word leave the column out (design notes, note 57). The decks
-take kp_seq's sequence from Icarus through d_source, and kp_seq's capture of the column word is
-replayed after each run (doc/design-notes.md, note 41). doc/design-notes.md keeps each design
+model (benches/model.py). Runs that read no word leave the column out (design notes, note 57).
+The decks take kp_seq's sequence from Icarus through d_source, and kp_seq's capture of the column
+word is replayed after each run (doc/design-notes.md, note 41). doc/design-notes.md keeps each design
 failure and its fix, and doc/design_review.rst answers each review finding.
 
 The real-number SystemVerilog model of the pixel and column (model/kp_pixel_model.sv) reads its
@@ -46,22 +46,23 @@ standard-cell view is at 1.95 V and -40 C, 30 mV below the IP's top supply.
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit 4b32abd, 2026-12-20, 8 cores, CI=true, no HOME.
-`make test` took 34.3 minutes and 151.0 core-minutes, against the project's CI budget of 30
-minutes and 150 core-minutes (signoff/pending, ci_time). `signoff run signoff/kp_pixel.toml` ended
-SIGNOFF PASS: the drawn core has no DRC error, matches its schematic in LVS, and the largest
-coupling from a bus line to VX in its extraction is 0 fF (area 1299 um2). `signoff run
-signoff/kaipix.toml` ended SIGNOFF PASS; its table, as signoff wrote it (spec/table.md), follows.
-Every pixel row ran on the extracted core beside the column's schematic, which is why signoff's
-status reads "on the schematic"; the noise row alone ran on the leaves' schematics. The model rows
-come from the real-number model, with parameters from the extracted core and the column's
-schematic at each corner, and the logic and flow rows from kp_seq in Icarus and in the stock flow.
-In that run the step after `make test`, `make datasheet`, stopped: its script wanted a finer
-transfer than the model bench writes. The script now takes the bench's own transition levels, and
-doc/datasheet.md was written by it from that same run. It gives every row's limit, min, typ at tt
-and max with the view it was simulated on, the pins with their bench levels, the phase table and
-the plots: the model's transfer and INL with the transistor codes, supply current, FPN histogram,
-retention droop and layout.
+From one `.ci/run` on a clean clone of commit 060adb5, 2026-12-20, 8 cores, CI=true, no HOME,
+which exited 0: `make test` and then `make datasheet` took 32.2 minutes and 134.1 core-minutes,
+against the project's CI budget of 30 minutes and 150 core-minutes (signoff/pending, ci_time).
+`signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core has no DRC error, matches
+its schematic in LVS, and the largest coupling from a bus line to VX in its extraction is 0 fF
+(area 1299 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF PASS; its table, as signoff wrote
+it (spec/table.md), follows. Every pixel row ran on the extracted core beside the column's
+schematic, which is why signoff's status reads "on the schematic"; the noise row alone ran on the
+leaves' schematics. The model rows come from the real-number model, with parameters from the
+extracted core and the column's schematic at each corner, and the logic and flow rows from kp_seq
+in Icarus and in the stock flow. The run before it, of commit 4b32abd, gave the same table in 34.3
+minutes and 151.0 core-minutes of `make test`; its `make datasheet` stopped, since the script
+wanted a finer transfer than the model bench writes, and the script now takes the bench's own
+transition levels. doc/datasheet.md, written by `make datasheet` in the 060adb5 run, gives every
+row's limit, min, typ at tt and max with the view it was simulated on, the pins with their bench
+levels, the phase table and the plots: the model's transfer and INL with the transistor codes,
+supply current, FPN histogram, retention droop and layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
