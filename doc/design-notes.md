@@ -254,7 +254,11 @@ fa67468, on which the pixel benches (window, overrange, stability) use the extra
 unit decks the schematic leaves. No block stopped working and no row was missed; the clamp's level
 after 50 us at ten times full scale comes 1 mV under its 0.3 V target at ff_cold, and its first dip
 goes below 0 V there and at ss_rc_low (note 39). An earlier run, at commit 37556fc before the core
-was compacted and EN moved, gave the same verdicts.
+was compacted and EN moved, gave the same verdicts. A later run, at commit 060adb5 (the write
+pulse shortened, note 58, and window run on the pixel alone, note 57), gave the same figures within
+one in the table's last digit, and the write pulse widths of its last row, all inside the
+one-shot's 20-60 ns plan on the extracted core (comp_window on the schematic gives 18.5 ns at
+ff_cold).
 
 | block | figure | ss_hot | ff_hot_low | ff_cold | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
@@ -269,6 +273,7 @@ was compacted and EN moved, gave the same verdicts.
 | kp_mem, kp_colbit | stored 0 rise while the line steps to VDDB, mV (mem_rw; both bits read right) | 56 | 28 | 74 | 98 | 31 |
 | pixel | window: before_ratio (row at most 0.1) | 0.076 | 0.074 | 0.063 | 0.057 | 0.062 |
 | pixel | overrange: code (row 4095), one pulse in force | 4095 | 4095 | 4095 | 4095 | 4095 |
+| pixel | write pulse width, ns (window, commit 060adb5) | 56.9 | 42.3 | 23.0 | 51.5 | 28.5 |
 
 ## Extracted core joined
 
