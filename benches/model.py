@@ -1,32 +1,10 @@
 #!/usr/bin/env python3
-"""The real-number model of the pixel and column (model/kp_pixel_model.sv), characterised at the
-bench's corner from the extracted pixel core and the column bit's schematic, run over the
-4096-code transfer in Icarus with kp_seq, and compared with the transistors at three inputs.
-
-Five short ngspice runs characterise it. Seven pixels side by side through reset, integration and
-AZ's opening give C_INT(V) from the times a full-scale discharge takes through 25 mV steps, V(DET)
-against the DI current, the node's leakage from dark pixels at three reset levels, the reset and
-EN steps and the row line's delay. One pixel over three frames holds a staircase of ramp
-distances up to 0.9 V from V(INT), two microseconds a step, then the ramp falls at its real slope
-through the crossing; this gives the supply current against distance and code by code near the
-crossing, VX's gain, the decision and its delay, the write pulse's charge, the current in every
-phase, and EN's kick in frames after the first. A third run writes six levels into the memory by
-FORCE, holds them 300 us with the lines low and high and reads each line's current at the column's
-clamp level. One column bit with a bench current sink on its line gives its idle and read
-currents, its edge charges, OUT's delay and the reference. benches/noise.sp, its trip sweep
-narrowed, gives the read noise and the comparator's static trip. Where the pixel runs alone its
-bus lines sit at VBL through the column driver's output resistance onto their 1.5 pF (those of
-kp_bus_drive.spi, without its Gray sources): those runs read no stored code.
-
-The model then runs from the parameter file kp_model_<corner>.par that this bench writes in
-$SIGNOFF_DIR, 64 pixels side by side with kp_seq and the ramp (model/kp_model_transfer.sv), over
-whole 4096-code ramps: 120 inputs spread over the range and 64 inputs 1/16 LSB apart near
-midscale. The model also gives each code unrounded, from WRT's fall; INL and DNL (endpoint fit)
-come from transition levels interpolated on it between the spread inputs, and the fine inputs'
-own transitions check them. Three inputs then convert on transistors in one run of three frames
-of the whole chain, each in a 56-code window starting 36 codes above the model's code, and the
-model converts them in the same windows; a transistor code outside its window is a miss, counted
-at the window's far edge.
+"""The model bench: the real-number model of the pixel and column (model/kp_pixel_model.sv),
+characterised at the bench's corner from the extracted pixel core and the column bit's schematic,
+run over the 4096-code transfer in Icarus with kp_seq, and compared with the transistors at three
+inputs (main). Where the pixel runs alone its bus lines sit at VBL through the column driver's
+output resistance onto their 1.5 pF (those of kp_bus_drive.spi, without its Gray sources): those
+runs read no stored code.
 """
 import math
 import os
@@ -192,7 +170,10 @@ FRONT = [(16e-9, VRST), (4e-9, VRST), (1e-9, VRST), (0.0, VRST), (0.0, 0.9), (0.
 
 
 def front():
-    """Reset, integration and AZ's opening of the FRONT pixels side by side, the pixel alone."""
+    """Reset, integration and AZ's opening of the FRONT pixels side by side, the pixel alone: C_INT(V)
+    from the times a full-scale discharge takes through 25 mV steps, V(DET) against the DI current,
+    the node's leakage from dark pixels at three reset levels, the reset and EN steps and the row
+    line's delay."""
     fdir = os.path.join(DIR, "front")
     vec, rows = sequence(fdir, 16, N_INT, [0])
     t_az = edges(rows, "az", False)[0]
@@ -361,6 +342,11 @@ def frame_times(n_int, n_conv):
 
 
 def convert(fr, t_rst, t_en, t_az):
+    """One pixel over three frames: a staircase of ramp distances up to 0.9 V from V(INT), two
+    microseconds a step, then the ramp at its real slope through the crossing. It gives the supply
+    current against distance and code by code near the crossing, VX's gain, the decision and its
+    delay, the write pulse's charge, the current in every phase, and EN's kick in frames after the
+    first."""
     fdir = os.path.join(DIR, "convert")
     n = len(CONVERT_LEVELS)
     vec, rows = sequence(fdir, N_CONVERT, N_INT, [0] * n)
@@ -519,6 +505,8 @@ HOLD = 300e-6
 
 
 def memory():
+    """Six levels written into the memory by FORCE, held 300 us with the lines low and high, and
+    each line's current read at the column's clamp level."""
     t_w, t_hold = 1.0e-6, 1.8e-6
     t_read = t_hold + HOLD
     t_rd = t_read + 0.2e-6
@@ -586,6 +574,8 @@ def memory():
 # with the driver on, ENW's edges, a read of a 0, a read of a 1 (the pixel's '1' current from
 # RD's time on), then the reference: the sink ramps up and down and OUT's two flips average it.
 def column(i_one):
+    """One column bit with a bench current sink on its line: its idle and read currents, its edge
+    charges, OUT's delay and the reference."""
     g_at = [1e-6, 2e-6, 3e-6, 4e-6]
     enw_at = [5e-6, 6e-6, 7e-6, 8.2e-6, 9e-6, 10.2e-6, 11e-6, 41.4e-6]
     colon_at = [7e-6, 8.2e-6, 9e-6, 10.2e-6, 11e-6, 41.4e-6]
@@ -874,6 +864,14 @@ def traced_codes(trace, frame, key, start, codes):
 
 
 def main():
+    """Characterise, write kp_model_<corner>.par in $SIGNOFF_DIR, run the model over whole 4096-code
+    ramps (model/kp_model_transfer.sv, 64 pixels side by side: 120 inputs spread over the range and
+    64 inputs 1/16 LSB apart near midscale), then convert three inputs on transistors in one run of
+    three frames of the whole chain, each in a 56-code window starting 36 codes above the model's
+    code, and the model in the same windows; a transistor code outside its window is a miss,
+    counted at the window's far edge. INL and DNL (endpoint fit) come from transition levels
+    interpolated on each input's code before rounding, at WRT's fall; the fine inputs' own
+    transitions check them."""
     noise_out = noise()
     data, t_rst, t_en, t_az = front()
     fr = front_model(data, t_rst, t_en, t_az)
