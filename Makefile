@@ -105,6 +105,7 @@ model: netlists layout-draw
 
 # kp_seq's self-checking bench and reset test, then the stock OpenROAD flow.
 logic:
+	@echo "make logic: kp_seq's bench and reset test (about 15 s), then the stock OpenROAD flow (about 3 minutes)"
 	bash logic/tb/run.sh
 	bash logic/flow/run.sh
 
