@@ -21,6 +21,47 @@ FIELDS = ["base", "n_conv", "n_int", "ideal", "n_wrt", "w1_conv", "w1_force", "b
           "bus_mid", "wf_code", "out_gray", "settle_ns", "vx_min", "iref_ua"]
 
 
+# the harness's frame (kp_frame.spi): kp_seq's first edge at T0, one code a T
+T, T0, VTOP, LSB = 200e-9, 300e-9, 1.45, 1.0 / 4096
+
+
+def frame_times(n_int, n_conv):
+    """Convert start, force, park and the frame's length, for n_int integrate and n_conv convert
+    cycles."""
+    tconv = T0 + (20 + n_int) * T
+    tforce = tconv + n_conv * T
+    tpark = tforce + 2 * T
+    return tconv, tforce, tpark, tpark + 6 * T - T0 + T
+
+
+def frame_ramp(bases, n_int, n_conv):
+    """PWL points of the ramp over frames that follow each other: each holds its window's first
+    level through sample and pedestal, falls one LSB a code through convert, holds in force, and
+    returns to V_TOP for park, read and the next frame's reset."""
+    tconv, tforce, tpark, tframe = frame_times(n_int, n_conv)
+    ramp = []
+    for k, base in enumerate(bases):
+        o = k * tframe
+        vw0 = VTOP - base * LSB
+        vend = vw0 - n_conv * LSB
+        ramp += [(o + (T0 if k else 0.0), vw0), (o + tconv, vw0), (o + tforce, vend),
+                 (o + tpark, vend), (o + tpark + 20e-9, VTOP)]
+        if k + 1 < len(bases):
+            ramp.append((o + tframe + T0 - 20e-9, VTOP))
+    return ramp
+
+
+def frame_levels(values, n_int, n_conv):
+    """PWL points of a level that each frame sets (detector current, reset level), each set in the
+    cycle before its frame's reset, while the pixel is in reset."""
+    tframe = frame_times(n_int, n_conv)[3]
+    points = []
+    for k, v in enumerate(values):
+        o = k * tframe
+        points += [(o + (T0 - 100e-9 if k else 0.0), v), (o + tframe + T0 - 120e-9, v)]
+    return points[:-1]
+
+
 def read_meta(path):
     if not os.path.exists(path):
         sys.exit(f"frame_post: no {path}")

@@ -77,26 +77,12 @@ def run(name, n_int, n_conv, frames, column=True):
     if seq.returncode != 0 or not os.path.exists(vec):
         sys.exit(f"frames: kp_seq gave no sequence for {name}: {seq.stdout}{seq.stderr}")
 
-    tconv = T0 + (20 + n_int) * T
-    tforce = tconv + n_conv * T
-    tpark = tforce + 2 * T
-    tframe = tpark + 6 * T - T0 + T
+    tframe = frame_post.frame_times(n_int, n_conv)[3]
     chain = "kp_chain.spi" if column else "kp_bus_drive.spi"
     harness = inline("benches/include/kp_frame.spi") + inline(f"benches/include/{chain}")
-    # Ramp, reset level and detector current for each frame, each set in the cycle before its
-    # reset (the pixel is in reset from then on).
-    ramp, vrst, idet = [], [], []
-    for k, (base, vr, cur) in enumerate(frames):
-        o = k * tframe
-        vw0 = VTOP - base * LSB
-        vend = vw0 - n_conv * LSB
-        ramp += [(o + (T0 if k else 0.0), vw0), (o + tconv, vw0), (o + tforce, vend),
-                 (o + tpark, vend), (o + tpark + 20e-9, VTOP)]
-        if k + 1 < len(frames):
-            ramp.append((o + tframe + T0 - 20e-9, VTOP))
-        vrst += [(o + (T0 - 100e-9 if k else 0.0), vr), (o + tframe + T0 - 120e-9, vr)]
-        idet += [(o + (T0 - 100e-9 if k else 0.0), cur), (o + tframe + T0 - 120e-9, cur)]
-    vrst, idet = vrst[:-1], idet[:-1]
+    ramp = frame_post.frame_ramp([f[0] for f in frames], n_int, n_conv)
+    vrst = frame_post.frame_levels([f[1] for f in frames], n_int, n_conv)
+    idet = frame_post.frame_levels([f[2] for f in frames], n_int, n_conv)
     harness, n = re.subn(r"VRAMPs ramp_s 0 pwl\(.*?\)\n(?=RRAMP)",
                          f"VRAMPs ramp_s 0 pwl({pwl(ramp)})\n", harness, flags=re.S)
     if n != 1:

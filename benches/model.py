@@ -333,14 +333,6 @@ N_STAIR = (len(STAIRS) + 1) * STEP_CODES
 N_CONVERT = N_STAIR + SLOPE_CODES
 
 
-def frame_times(n_int, n_conv):
-    tconv = T0 + (20 + n_int) * T
-    tforce = tconv + n_conv * T
-    tpark = tforce + 2 * T
-    tframe = tpark + 6 * T - T0 + T
-    return tconv, tforce, tpark, tframe
-
-
 def convert(fr, t_rst, t_en, t_az):
     """One pixel over three frames: a staircase of ramp distances up to 0.9 V from V(INT), two
     microseconds a step, then the ramp at its real slope through the crossing. It gives the supply
@@ -350,11 +342,11 @@ def convert(fr, t_rst, t_en, t_az):
     fdir = os.path.join(DIR, "convert")
     n = len(CONVERT_LEVELS)
     vec, rows = sequence(fdir, N_CONVERT, N_INT, [0] * n)
-    tconv, tforce, tpark, tframe = frame_times(N_INT, N_CONVERT)
-    ramp, idet, plan = [], [], []
-    for k, level in enumerate(CONVERT_LEVELS):
+    tconv, tforce, tpark, tframe = frame_post.frame_times(N_INT, N_CONVERT)
+    ramp, plan = [], []
+    currents = [current_for(fr, level, t_rst, t_en, t_az) for level in CONVERT_LEVELS]
+    for k, (level, cur) in enumerate(zip(CONVERT_LEVELS, currents)):
         o = k * tframe
-        cur = current_for(fr, level, t_rst, t_en, t_az)
         d0 = VTOP - level
         stairs = [d for d in STAIRS if d < d0 - 0.005]
         hold = (len(STAIRS) + 1 - len(stairs)) * STEP_CODES * T
@@ -370,10 +362,9 @@ def convert(fr, t_rst, t_en, t_az):
         if k + 1 < n:
             pts.append((o + tframe + T0 - 20e-9, VTOP))
         ramp += pts
-        idet += [(o + (T0 - 100e-9 if k else 0.0), cur), (o + tframe + T0 - 120e-9, cur)]
         plan.append({"i_det": cur, "level": level, "stairs": stairs, "hold": hold,
                      "slope_start": t + 20e-9, "offset": o})
-    idet = idet[:-1]
+    idet = frame_post.frame_levels(currents, N_INT, N_CONVERT)
     names = ["az", "rst_n", "en", "ad", "force", "ramp", "vref", "xpix.int", "xpix.vx", "xpix.wrt"]
     save = ".save " + " ".join(f"v({x})" for x in names) + " i(vddp)\n"
     harness = pixel_harness(save, ramp)
@@ -411,7 +402,7 @@ def convert_model(data, rows, plan, fr, trip):
     vx = [a - b for a, b in zip(data["v(xpix.vx)"], data["v(vref)"])]
     half = VDD / 2
     rramp = bench_value("benches/include/kp_frame.spi", r"^RRAMP\s+ramp_s\s+ramp\s+(\S+)")
-    tconv = frame_times(N_INT, N_CONVERT)[0]
+    tconv = frame_post.frame_times(N_INT, N_CONVERT)[0]
     frames = []
     for k, p in enumerate(plan):
         o = p["offset"]
@@ -759,19 +750,10 @@ def transistor_frames(name, frames):
     if os.path.exists(meta):
         os.remove(meta)
     vec, _ = sequence(fdir, MATCH_CODES, N_INT, [f[0] for f in frames])
-    tconv, tforce, tpark, tframe = frame_times(N_INT, MATCH_CODES)
+    tframe = frame_post.frame_times(N_INT, MATCH_CODES)[3]
     harness = inline("benches/include/kp_frame.spi") + inline("benches/include/kp_chain.spi")
-    ramp, idet = [], []
-    for k, (base, cur) in enumerate(frames):
-        o = k * tframe
-        vw0 = VTOP - base * LSB
-        vend = vw0 - MATCH_CODES * LSB
-        ramp += [(o + (T0 if k else 0.0), vw0), (o + tconv, vw0), (o + tforce, vend),
-                 (o + tpark, vend), (o + tpark + 20e-9, VTOP)]
-        if k + 1 < len(frames):
-            ramp.append((o + tframe + T0 - 20e-9, VTOP))
-        idet += [(o + (T0 - 100e-9 if k else 0.0), cur), (o + tframe + T0 - 120e-9, cur)]
-    idet = idet[:-1]
+    ramp = frame_post.frame_ramp([f[0] for f in frames], N_INT, MATCH_CODES)
+    idet = frame_post.frame_levels([f[1] for f in frames], N_INT, MATCH_CODES)
     harness, n = re.subn(r"VRAMPs ramp_s 0 pwl\(.*?\)\n(?=RRAMP)", f"VRAMPs ramp_s 0 pwl({pwl(ramp)})\n",
                          harness, flags=re.S)
     harness, m = re.subn(r"^IDET .*$", f"IDET  det detcom pwl({pwl(idet)})", harness, flags=re.M)
@@ -940,8 +922,8 @@ def main():
     dense_check = mm.worst([found[k] - levels[k] for k in found if k in levels])
     mid = [r for r in out if r["frame"] == 0 and r["pixel"] == 3][0]
     # per-code currents of the traced pixel: supply at midscale, its own near full scale
-    tconv0 = frame_times(N_INT, 4096)[0]
-    tframe = frame_times(N_INT, 4096)[3]
+    tconv0 = frame_post.frame_times(N_INT, 4096)[0]
+    tframe = frame_post.frame_times(N_INT, 4096)[3]
     mid_codes = traced_codes(trace, 0, 2, tconv0, 4096)
     mid_pixel = traced_codes(trace, 0, 3, tconv0, 4096)
     full_pixel = traced_codes(trace, 1, 3, tconv0 + tframe, 4096)

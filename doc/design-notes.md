@@ -333,18 +333,21 @@ ff_cold).
     went from 188 s (commit b53643f) to 30 s (commit 52bd916) with the same figures (before_ratio
     0.06284 and 0.06285). mc_write at ss takes 31 s a sample, where the clean-clone run of commit
     9dad7d4 took about 80 s a sample on a loaded machine (its run folders' times), and frame at tt
-    takes 176 s. main_corners at tt
-    moved from 3.73 LSB (that clean-clone run) to 3.88 LSB, since the locating run now places the
-    input from a bus whose levels differ by the column's clamp; linearity's inl_lsb at tt is
-    0.2965 against 0.3021.
+    takes 176 s. main_corners at tt moved from 3.73 LSB (that clean-clone run) to 3.88 LSB, since
+    the locating run now places the input from a bus whose levels differ by the column's clamp;
+    linearity's inl_lsb at tt is 0.2965 against 0.3021.
 
 58. **The write pulse was 63.2 ns wide at ss on the extracted core** (window bench, clean-clone run
     of commit 9dad7d4), over the one-shot's 20-60 ns plan; the drawn wiring adds about 25 % to the
     delay halves' load (50.8 ns at ss on the schematic, comp_window). Fix: the delay halves'
     long devices shortened, MD1N from 8 to 6.5 um and MD2P from 4 to 3.3 um, each keeping its old
-    slot in the drawn row so that the channels' tracks still fit. The window bench at commit
-    05f5d79 gives 28.4 (ff) to 51.6 ns (ss) on the extracted core, kp_pixel's
-    sign-off passes, and mc_write at ss writes its code in 3 of 3 samples.
+    slot in the drawn row so that the channels' tracks still fit. Drawn shorter in place, the
+    devices moved the pins after them, and the channel router refused crossing legs in two
+    channels; with the slots kept, a first drawing still ended the bottom n row's tap short of the
+    left-edge VSS join, and LVS found a device reaching VSS only through the substrate. The tap now
+    spans each device's slot. The window bench at commit 05f5d79 gives 28.4 (ff) to 51.6 ns (ss)
+    on the extracted core, kp_pixel's sign-off passes, and mc_write at ss writes its code in 3 of
+    3 samples.
 
 ## Real-number model
 
@@ -373,6 +376,12 @@ ff_cold).
     the fine run's own transitions then lie within 0.03 LSB of the interpolated ones at every
     corner. Icarus's $countones of an expression such as (b & a) also returned wrong counts; the
     model counts a variable.
+62. **The datasheet stopped in the clean-clone run of commit 4b32abd.** Its script took INL from a
+    transfer stepped at 0.25 LSB or finer, while the model bench writes 120 inputs spread over the
+    range and 64 fine ones, each with its code before rounding. Fix: the script takes the
+    transition levels with the bench's own arithmetic (benches/model_meas.py), and reads the droop
+    tables as the model holds them, one for each bus level; the clean-clone run of commit 060adb5
+    wrote the datasheet.
 
 ## Open problems
 
@@ -386,8 +395,9 @@ ff_cold).
   before INT settles (note 39), and at ff_cold its level after 50 us is 0.299 V against the 0.3 V
   target (crossed corners).
 - Conversion energy is about 1.0 nJ at ff and fs against 0.45 nJ at tt (the model bench at each
-  corner, working tree on commit 05f5d79); the energy row is judged at tt only. The comparator's
-  first stage and the column's read draw more there.
+  corner, working tree on commit 05f5d79); the energy row is judged at tt only. The pixel's own
+  share in convert (energy_pixel_convert_nj) is 0.45 and 0.53 nJ there against 0.20 nJ at tt; the
+  rest was not split further.
 - The flow times its fast corner on the kit's ff view at 1.95 V and -40 C, the fastest the kit
   gives, 30 mV below the IP's top supply.
 - The conversion energy includes the column's Gray pre-drivers, about 0.16 nJ a frame at tt, since
