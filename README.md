@@ -46,8 +46,8 @@ standard-cell view is at 1.95 V and -40 C, 30 mV below the IP's top supply.
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit 633baba, 2026-12-20, 8 cores, CI=true, no HOME,
-which exited 0: `make test` and then `make datasheet` took 31.1 minutes and 141.6 core-minutes,
+From one `.ci/run` on a clean clone of commit 70952cb, 2026-12-20, 8 cores, CI=true, no HOME,
+which exited 0: `make test` and then `make datasheet` took 30.4 minutes and 132.9 core-minutes,
 against the project's CI budget of 30 minutes and 150 core-minutes (signoff/pending, ci_time).
 `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core has no DRC error, matches
 its schematic in LVS, and the largest coupling from a bus line to VX in its extraction is 0 fF
@@ -56,11 +56,12 @@ it (spec/table.md), follows. Every pixel row ran on the extracted core beside th
 schematic, which is why signoff's status reads "on the schematic"; the noise row alone ran on the
 leaves' schematics. The model rows come from the real-number model, with parameters from the
 extracted core and the column's schematic at each corner, and the logic and flow rows from kp_seq
-in Icarus and in the stock flow. Runs of commits 060adb5 (32.2 minutes, 134.1 core-minutes) and
-4b32abd (34.3 minutes and 151.0 core-minutes of `make test`) gave the same table; in the 4b32abd
+in Icarus and in the stock flow. Runs of commits 633baba (31.1 minutes, 141.6 core-minutes),
+060adb5 (32.2 minutes, 134.1 core-minutes) and 4b32abd (34.3 minutes and 151.0 core-minutes of
+`make test`) gave the same table; in the 4b32abd
 run `make datasheet` stopped, since the script wanted a finer transfer than the model bench
 writes, and the script now takes the bench's own transition levels. doc/datasheet.md, written by
-`make datasheet` in the 633baba run, gives every row's limit, min, typ at tt and max with the view
+`make datasheet` in the 70952cb run, gives every row's limit, min, typ at tt and max with the view
 it was simulated on, the pins with their bench levels, the phase table and the plots: the model's
 transfer and INL with the transistor codes, supply current, FPN histogram, retention droop and
 layout.
