@@ -58,9 +58,9 @@ leaves' schematics. The model rows come from the real-number model, with paramet
 extracted core and the column's schematic at each corner, and the logic and flow rows from kp_seq
 in Icarus and in the stock flow. Runs of commits 633baba (31.1 minutes, 141.6 core-minutes),
 060adb5 (32.2 minutes, 134.1 core-minutes) and 4b32abd (34.3 minutes and 151.0 core-minutes of
-`make test`) gave the same table; in the 4b32abd
-run `make datasheet` stopped, since the script wanted a finer transfer than the model bench
-writes, and the script now takes the bench's own transition levels. doc/datasheet.md, written by
+`make test`) gave the same table; in the 4b32abd run `make datasheet` stopped, since the script
+wanted a finer transfer than the model bench writes, and the script now takes the bench's own
+transition levels. doc/datasheet.md, written by
 `make datasheet` in the 70952cb run, gives every row's limit, min, typ at tt and max with the view
 it was simulated on, the pins with their bench levels, the phase table and the plots: the model's
 transfer and INL with the transistor codes, supply current, FPN histogram, retention droop and
