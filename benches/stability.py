@@ -14,7 +14,10 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 FULL_SCALE = 15.6e-9          # 1.0 V on 0.78 pF in 250 codes of 200 ns
-CLAMP_CURRENTS = (1, 10, 100) # the clamp's operating points, in full-scale detector currents
+# The clamp's operating points: once INT reaches the clamp it carries whatever the detector gives
+# until the next reset, from no photocurrent (the shunt alone) to a hundred times full scale.
+CLAMP_POINTS = (("0na", 0.0), ("0p3na", 0.3e-9), ("1na", 1e-9), ("4na", 4e-9),
+                ("1x", FULL_SCALE), ("10x", 10 * FULL_SCALE), ("100x", 100 * FULL_SCALE))
 
 
 def subckts(text):
@@ -169,8 +172,8 @@ def main():
     # clamp: integrate phase, reset off, AZ on, comparator parked, bus lines driven to VBL
     net, cell, g = break_loop(base, ["kp_front", "kp_pixel"], "CG", "INT", "clamp")
     inner = "xpix.xfront." if cell == "kp_front" else "xpix."
-    points = [[f"alter @idet[dc] = {m * FULL_SCALE:.4e}", "op", f"let int{k} = v(xpix.int)",
-               f'echo "clamp_{m}x_int_v = $&int{k}"'] for k, m in enumerate(CLAMP_CURRENTS)]
+    points = [[f"alter @idet[dc] = {i:.4e}", "op", f"let int{k} = v(xpix.int)",
+               f'echo "clamp_{n}_int_v = $&int{k}"'] for k, (n, i) in enumerate(CLAMP_POINTS)]
     # start the operating point near the clamp level: from elsewhere the device models stray
     # out of range (a cosh overflow) before gmin stepping recovers
     start = f".nodeset v(xpix.int)=0.38 v({inner}{g})={{vab - 0.3}}\n"
@@ -184,7 +187,7 @@ def main():
     body = head + controls(rd=1, enw=0, colon=1) + STORED.replace("SN0", storage_node(base))
     col = run("column", net, body, inner, "column", g, points)
 
-    names = [f"clamp_{m}x" for m in CLAMP_CURRENTS] + ["column_read0", "column_read1"]
+    names = [f"clamp_{n}" for n, _ in CLAMP_POINTS] + ["column_read0", "column_read1"]
     for n, (pm, fc, t0) in zip(names, clamp + col):
         print(f"{n}_pm_deg = {pm:.3f}")
         print(f"{n}_f_cross_hz = {fc:.5g}")
