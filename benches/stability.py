@@ -34,29 +34,36 @@ def subckts(text):
     return out
 
 
-# Middlebrook's double injection at the gate of the loop's output device: a 0 V source between
-# the driving node and the gate, and a current source into the driving node; one .ac run with each
-# at 1 gives Tv = -V(driver)/V(gate), Ti = -I(driver side)/I(gate side) and
+# Middlebrook's double injection where the loop passes one node: a 0 V source between the
+# driving side and the loaded side, and a current source into the driving side; one .ac run with
+# each at 1 gives Tv = -V(driver)/V(load), Ti = -I(driver side)/I(load side) and
 # T = (Tv Ti - 1)/(Tv + Ti + 2), with the loading on both sides of the break kept. The probe goes
 # into the cell's netlist as signoff gives it, so a drawn cell's extraction is probed the same way.
-def break_loop(text, cells, gate, tied, tag):
-    """Put the probe at the gate of the one MOS device inside the first present cell of `cells`
-    whose gate net ends in `gate` and one of whose channel ends ends in `tied`; returns the text
-    and the probe's path inside the cell."""
+def devices(text, cells):
+    """The first present cell of `cells`, its lines, and each MOS device line inside it."""
     lines = text.splitlines()
     blocks = subckts(text)
     cell = next((c for c in cells if c.lower() in blocks), None)
     if cell is None:
         sys.exit(f"stability: none of {cells} in the netlist")
     start, end = blocks[cell.lower()]
-    ends = lambda net, suffix: re.search(rf"(^|[_./]){suffix}$", net, re.I) is not None
-    hits = []
+    found = []
     for k in range(start + 1, end):
         tok = lines[k].split()
         if len(tok) >= 6 and tok[0][0] in "xXmM" and re.search(r"[np]fet", tok[5], re.I):
-            d, g, s = tok[1:4]
-            if ends(g, gate) and (ends(d, tied) or ends(s, tied)):
-                hits.append((k, tok))
+            found.append((k, tok))
+    return cell, lines, found
+
+
+def ends(net, suffix):
+    return re.search(rf"(^|[_./]){suffix}$", net, re.I) is not None
+
+
+def break_gate(text, cells, gate, tied, tag):
+    """The probe at the gate of the one MOS device whose gate net ends in `gate` and one of whose
+    channel ends ends in `tied`; returns the text, the cell, and the driving and loaded nodes."""
+    cell, lines, found = devices(text, cells)
+    hits = [(k, tok) for k, tok in found if ends(tok[2], gate) and (ends(tok[1], tied) or ends(tok[3], tied))]
     if len(hits) != 1:
         sys.exit(f"stability: {len(hits)} devices in {cell} with gate {gate} on {tied}; need one")
     k, tok = hits[0]
@@ -65,7 +72,27 @@ def break_loop(text, cells, gate, tied, tag):
     lines[k] = " ".join(tok)
     lines.insert(k + 1, f"v{tag} {g}_{tag} {g} dc 0 ac 0")
     lines.insert(k + 2, f"i{tag} 0 {g} dc 0 ac 0")
-    return "\n".join(lines) + "\n", cell, g
+    return "\n".join(lines) + "\n", cell, g, f"{g}_{tag}"
+
+
+def break_output(text, cells, out, gate, tag):
+    """The probe at the output of the stage whose devices have their gates on a net ending in
+    `gate` and a channel end on a net ending in `out`: those ends move to a node of their own, so
+    that every device driven from `out` stays on the loaded side. Returns as break_gate."""
+    cell, lines, found = devices(text, cells)
+    hits = [(k, tok) for k, tok in found if ends(tok[2], gate) and (ends(tok[1], out) or ends(tok[3], out))]
+    if not hits:
+        sys.exit(f"stability: no device in {cell} with gate {gate} drives {out}")
+    net = next(t for t in hits[0][1][1:4:2] if ends(t, out))
+    for k, tok in hits:
+        for j in (1, 3):
+            if tok[j] == net:
+                tok[j] = f"{net}_{tag}"
+        lines[k] = " ".join(tok)
+    k = hits[-1][0]
+    lines.insert(k + 1, f"v{tag} {net} {net}_{tag} dc 0 ac 0")
+    lines.insert(k + 2, f"i{tag} 0 {net}_{tag} dc 0 ac 0")
+    return "\n".join(lines) + "\n", cell, f"{net}_{tag}", net
 
 
 def loop_gain(tv_rows, ti_rows):
@@ -91,9 +118,10 @@ def read_rows(path):
     return rows
 
 
-def run(name, netlist, body, path, tag, driver, points):
+def run(name, netlist, body, path, tag, driver, load, points):
     """One deck: for each operating point (a list of control lines), op, then both injections.
-    `path` is the probed cell's instance path (xpix.xfront.), `tag` the probe's name."""
+    `path` is the probed cell's instance path (xpix.xfront.), `tag` the probe's name, `driver`
+    and `load` the nodes on either side of it."""
     fdir = os.path.join(DIR, name)
     os.makedirs(fdir, exist_ok=True)
     with open(os.path.join(fdir, ".spiceinit"), "w") as f:
@@ -101,7 +129,7 @@ def run(name, netlist, body, path, tag, driver, points):
     with open(os.path.join(fdir, "cells.spice"), "w") as f:
         f.write(netlist)
     vsrc, isrc = f"v.{path}v{tag}", f"i.{path}i{tag}"
-    probes = f"v({path}{driver}) v({path}{driver}_{tag}) i({vsrc})"
+    probes = f"v({path}{driver}) v({path}{load}) i({vsrc})"
     ctl = []
     for k, setup in enumerate(points):
         ctl += setup + [
@@ -169,8 +197,9 @@ def main():
     head = (bench_text("kp_bias.spi") + PARAMS + bench_text("kp_sources.spi") + levels
             + bench_text("kp_pixel_chain.spi") + bench_text("kp_chain.spi"))
 
-    # clamp: integrate phase, reset off, AZ on, comparator parked, bus lines driven to VBL
-    net, cell, g = break_loop(base, ["kp_front", "kp_pixel"], "CG", "INT", "clamp")
+    # clamp: integrate phase, reset off, AZ on, comparator parked, bus lines driven to VBL; broken
+    # at the inverter's output, since both the follower and the keep-alive switch hang on CG
+    net, cell, drv, g = break_output(base, ["kp_front", "kp_pixel"], "CG", "INT", "clamp")
     inner = "xpix.xfront." if cell == "kp_front" else "xpix."
     points = [[f"alter @idet[dc] = {i:.4e}", "op", f"let int{k} = v(xpix.int)",
                f'echo "clamp_{n}_int_v = $&int{k}"'] for k, (n, i) in enumerate(CLAMP_POINTS)]
@@ -178,14 +207,14 @@ def main():
     # out of range (a cosh overflow) before gmin stepping recovers
     start = f".nodeset v(xpix.int)=0.38 v({inner}{g})={{vab - 0.3}}\n"
     body = head + controls(rd=0, enw=1, colon=0) + start
-    clamp = run("clamp", net, body, inner, "clamp", g, points)
+    clamp = run("clamp", net, body, inner, "clamp", drv, g, points)
 
     # column: read phase, bit 0 holding a stored 0 and a stored 1
-    net, cell, g = break_loop(base, ["kp_colbit"], "GC", "BUS", "column")
+    net, cell, g, load = break_gate(base, ["kp_colbit"], "GC", "BUS", "column")
     inner = "xcol.xbit0."
     points = [["alter @vsn[dc] = $&vbl_c", "op"], ["alter @vsn[dc] = $&sn1", "op"]]
     body = head + controls(rd=1, enw=0, colon=1) + STORED.replace("SN0", storage_node(base))
-    col = run("column", net, body, inner, "column", g, points)
+    col = run("column", net, body, inner, "column", g, load, points)
 
     names = [f"clamp_{n}" for n, _ in CLAMP_POINTS] + ["column_read0", "column_read1"]
     for n, (pm, fc, t0) in zip(names, clamp + col):

@@ -22,13 +22,14 @@ proc via3 {x y} { sq m3 $x $y 0.38; sq m4 $x $y 0.38; sq via3 $x $y 0.32 }
 proc hw {layer y x1 x2 w} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc vw {layer x y1 y2 w} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 
-# device placement: diffusion's lower edge at base, gate centred at x;
-# the gate contact sits above (pad top) or below (pad bottom)
-proc dev {name model x base w l {pad top} {owner ""}} {
+# device placement: diffusion's lower edge at base, gates centred at x, w a finger;
+# the gate contact sits above (pad top) or below (pad bottom); fingers share the diffusions between them
+proc dev {name model x base w l {pad top} {owner ""} {nf 1}} {
     global P
     if {$owner ne ""} { load $owner }
     set p [string match *pfet* $model]
-    set hx [expr {$l / 2.0 + 0.29 + ($p ? 0.18 : 0.0)}]
+    set half [expr {($nf * $l + ($nf - 1) * 0.29) / 2.0}]
+    set hx [expr {$half + 0.29 + ($p ? 0.18 : 0.0)}]
     set below [expr {$p ? 0.31 : 0.13}]
     if {$pad eq "top"} {
         set y0 [expr {$base - $below}]
@@ -38,12 +39,12 @@ proc dev {name model x base w l {pad top} {owner ""}} {
         set opts {topc 0 botc 1}
     }
     box [q [expr {$x - $hx}]] [q $y0] [q [expr {$x - $hx}]] [q $y0]
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 guard 0 {*}$opts
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 {*}$opts
     lassign [box values] bx1 by1 bx2 by2
     set g [expr {$p ? 0.32 : 0.275}]
     if {$owner ne ""} {
         # a gate contact long enough to stand alone in its own cell
-        set gw [expr {max($l / 2.0 - 0.02, 0.145)}]
+        set gw [expr {max($half - 0.02, 0.145)}]
         if {$pad eq "top"} {
             set gy [expr {$base + $w + $g}]
             r m1 [expr {$x - $gw}] [expr {$gy - 0.135}] [expr {$x + $gw}] [expr {$gy + 0.16}]
@@ -63,10 +64,10 @@ proc dev {name model x base w l {pad top} {owner ""}} {
         error "$name placed at $cx $db, not $x $base"
     }
     set gy [expr {$pad eq "top" ? $base + $w + $g : $base - $g}]
-    set sx [expr {$l / 2.0 + 0.145}]
+    set sx [expr {$half + 0.145}]
     set P($name) [list x $x base $base w $w l $l pad $pad \
         a [expr {$x - $sx}] b [expr {$x + $sx}] gy $gy \
-        gw [expr {max($l / 2.0 - 0.02, 0.145)}] top [expr {$base + $w}]]
+        gw [expr {max($half - 0.02, 0.145)}] top [expr {$base + $w}]]
 }
 
 proc lab {name layer x y} {
@@ -467,7 +468,7 @@ load kp_front
 # CG's capacitor below C_S, gate pad at the far side so that CG stays off the plate; its gate
 # stops 0.17 um short of the plate's edge, its VSS line runs under the edge and its tap sits beside it
 set cg_line -13.05
-dev FMC nfet_01v8 $cs_x [expr {$cg_line - 4}] 4 8 bottom
+dev FMC nfet_01v8 [expr {29.8 - $shift}] [expr {$cg_line - 4}] 4 4 bottom
 set cg_vss [expr {$cg_line + 0.35}]
 foreach x [list [pin FMC a] [pin FMC b]] { vw m1 $x [expr {$cg_line - 0.1}] $cg_vss 0.23 }
 hw m1 $cg_vss [expr {26.2 - $shift}] [expr {[pin FMC b] + 0.115}] 0.3
@@ -477,6 +478,26 @@ r psubdiff [expr {$tap_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.3}] [ex
 r psubdiffcont [expr {$tap_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$tap_y + 0.085}]
 r li [expr {$tap_x - 0.18}] [expr {$tap_y - 0.085}] [expr {$tap_x + 0.18}] [expr {$tap_y + 0.085}]
 mcon $tap_x $tap_y
+
+# keep-alive switch beside CG's capacitor, gate pads joined, source onto the capacitor's VSS
+set cg_base [expr {$cg_line - 4}]
+dev FMS nfet_01v8 [expr {[pin FMC b] + 1.735}] $cg_base 0.42 2 bottom
+hw m1 [pin FMC gy] [expr {[pin FMC x] + 1.9}] [expr {[pin FMS x] - 0.9}] 0.23
+hw m1 [expr {$cg_base + 0.21}] [pin FMC b] [pin FMS a] 0.23
+
+# keep-alive pair right of the switch, drain and gates joined and straight up into the plate's
+# margin; its via2 stops 0.13 um below the capacitor layer, which via2 may come no nearer than 0.1 um
+set mb_gy [expr {$cs_y - 6.37}]
+dev FMB nfet_01v8 [expr {[pin FMS x] + 3.025}] [expr {$mb_gy - 0.275 - 3.36}] 3.36 1 top "" 2
+set mb_x [pin FMB x]
+vw m1 $mb_x [expr {[pin FMB top] - 0.1}] $mb_gy 0.23
+hw m1 $mb_gy [expr {$mb_x - 0.2}] [expr {$mb_x + 0.2}] 0.23
+via1 $mb_x $mb_gy
+via2 $mb_x $mb_gy
+# KQ: the pair's outer diffusions under it to the switch's drain
+set kq [expr {[pin FMB base] - 0.3}]
+foreach x [list [pin FMB a] [pin FMB b]] { vw m1 $x [expr {[pin FMB base] + 0.1}] $kq 0.23 }
+hw m1 $kq [expr {[pin FMS b] - 0.115}] [expr {[pin FMB b] + 0.115}] 0.23
 
 # kp_pixel: comparator rows on the left; C_S over C_MOS, CG's capacitor and the memory on the right
 load kp_pixel -silent
@@ -489,7 +510,7 @@ place kp_mem xmem $mx $my
 
 # CG: the comparator-side column over in metal4 to the capacitor's gate
 set cgy [pin FMC gy]
-set cgx [expr {$cs_x - 3.5}]
+set cgx [expr {[pin FMC x] - 0.5}]
 set ys {}
 foreach {k v} [array get comp_tracks CG,*] { lappend ys [lindex $v 1] }
 if {$cgy < [tcl::mathfunc::min {*}$ys] || $cgy > [tcl::mathfunc::max {*}$ys]} { error "CG column misses $cgy" }

@@ -16,9 +16,17 @@ T {clamp trip inverter, supplied from VAB: conducts only
 while INT < VAB - |Vtp|; 2:1 with M5 sets the trip,
 INT settles at 0.31-0.44 V over corners.
 L = 1: its gain with MC sets the loop's crossover} 20 -390 0 0 0.2 0.2 {}
-T {MC: CG made the clamp loop's dominant pole,
-56-120 deg of margin from 1x to 100x full scale;
-the first dip at 10x reaches 0 V before INT settles} 200 -40 0 0 0.2 0.2 {}
+T {MC: CG made the clamp loop's dominant pole; with the
+keep-alive over 60 deg at any clamped current, and small
+so that CG slews up fast on an over-range step} 200 -40 0 0 0.2 0.2 {}
+T {keep-alive: MB, a 16:1 copy of M5 (two fingers about one
+INT drain), diode-connected, switched to VSS by MS while CG
+is up. M3 then carries at least 16 times the inverter's own
+current, so INT's pole (M3's gm over C_INT) keeps its ratio
+to the crossover (the inverter's gm over MC) at any clamped
+current, none included. Off, MB floats and adds little
+capacitance to INT; its diffusions leak about 2 pA at ff 70 C} 240 60 0 0 0.2 0.2 {}
+T {MS: L 2, off (gate at VSS) while INT is above the trip} 240 260 0 0 0.2 0.2 {}
 T {clamp follower: lvt, minimum, little charge on CG;
 Vgs = -INT (off) above the trip} 420 -260 0 0 0.2 0.2 {}
 T {C_S: 12.2 x 12.2 um, 264-307 fF; top plate c0 on VX} 560 -110 0 0 0.2 0.2 {}
@@ -70,7 +78,7 @@ N 220 -160 220 -130 {lab=CG}
 N 220 -160 280 -160 {lab=CG}
 N 280 -160 340 -160 {lab=CG}
 N 280 -160 280 -60 {lab=CG}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MC L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MC L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 320 -90 320 -30 {lab=VSS}
 C {lab_pin.sym} 320 -30 0 1 {name=l8 lab=VSS}
 C {lab_wire.sym} 290 -160 0 0 {name=l7 lab=CG}
@@ -83,3 +91,13 @@ N 380 0 520 0 {lab=INT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -30 0 0 {name=C1 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 N 520 0 760 0 {lab=INT}
 N 520 -60 760 -60 {lab=VX}
+C {sky130_fd_pr/nfet_01v8.sym} 620 180 0 0 {name=MB L=1 W=6.72 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 150 0 1 {name=l9 lab=INT}
+C {lab_pin.sym} 600 180 0 0 {name=l10 lab=INT}
+C {lab_pin.sym} 640 180 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 640 210 0 1 {name=l12 lab=KQ}
+C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 0 {name=MS L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 270 0 1 {name=l13 lab=KQ}
+C {lab_pin.sym} 600 300 0 0 {name=l14 lab=CG}
+C {lab_pin.sym} 640 300 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 640 330 0 1 {name=l16 lab=VSS}
