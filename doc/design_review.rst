@@ -5,8 +5,10 @@ Each finding of the design review of Kaipix, with the case that fails, its sever
 the reason for none, and the test or run that covers it. Severity is high where the IP misses its
 specification in normal use, medium where a corner, a limit or a mode change fails, and low where
 only margin or bookkeeping is at stake. Findings R1 to R14 were raised on the plan, R15 to R25 on
-the first whole circuit. A figure names the run that made it; "schematic" means the xschem
-leaves, "extracted" the drawn pixel core.
+the first whole circuit, and R26 to R38 on the signed-off pixel and the plan for a column of
+pixels. R26 to R38 are open: their fixes are planned and not built, and no test shows them yet.
+A figure names the run that made it; "schematic" means the xschem leaves, "extracted" the drawn
+pixel core.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +144,68 @@ leaves, "extracted" the drawn pixel core.
      - medium
      - RD stays high through read cycle 5 and kp_seq captures at its end, 0.8 us after RD rises.
      - typ and frame print settle_ns (capture edge less OUT's last crossing); the logic bench checks the capture 0.8 us after RD rises, and the planted fault seq_capture_early (capture at 0.6 us) fails it. In the clean-clone run of commit 4b32abd (pixel rows on the extracted core): settle_ns 744-768 of 800 ns; logic failures 0, and the fault is caught.
+   * - R26
+     - A 512-row column under a uniform scene: about 19 crossings a code each draw 20 fC from VREF and push 18 fC into RAMP (tt, extracted), 10 and 7 LSB of scene-dependent droop through 1 kOhm sources.
+     - high
+     - Planned: keep the first stage's tail still when it is cut or parked, to 1.8 fC on VREF and 1.3 fC on RAMP a crossing.
+     - Not built. Planned rows kick_vref and kick_ramp, array_burst and stream_512.
+   * - R27
+     - A bright 512-row column at 50 us of integration lowers a 1 kOhm ramp by 33.5 LSB through the DI devices during convert.
+     - high
+     - Planned: a dump path takes the detector current during convert, the DI device off.
+     - Not built. Planned rows stream_512 and array_read.
+   * - R28
+     - AD and reset join every INT of a 512-row column to the ramp and VRST lines: the ramp still 15-28 mV low when RLAT falls, and 33-36 LSB of reset error, 3 of it image lag.
+     - medium
+     - Planned: N_PED and N_RESET scale with the column's rows to 9-10 time constants at ss.
+     - Not built. Planned rows array_sag and stream_512.
+   * - R29
+     - The drawn core ends each bus line in a stub and has no column bus lines or neighbours, so bus_vx reads 0 fF where a column would couple.
+     - high
+     - Planned: the core redrawn as an abutting tile with vertical bus lines and a grounded track before C_S and VX, a stack of three extracted as one cell.
+     - Not built. Planned: the stack's own analog configuration.
+   * - R30
+     - Dark-frame correction: a 48 LSB pedestal is 4.7 sigma of the offset spread, MIM mismatch leaves gain spread, and kp_dark's edge cases (4095, hot pixels, interrupted calibration) are undefined.
+     - medium
+     - Planned: a pedestal of about 70 LSB, fpn_corrected and gain_spread as rows, and kp_dark's edges defined.
+     - Not built. Planned rows fpn_corrected, gain_spread, dark_bench and dark_reset.
+   * - R31
+     - kp_seq reads one word a frame; a 512-row column holds a word up to 1.43 ms before it is read, past the binding 1 ms hold.
+     - medium
+     - Planned: N_ROWS read slots with RD a row, and the 4 ms hold binding for the column.
+     - Not built. Planned rows array_read and column_hold.
+   * - R32
+     - The column's rows at five corners on transistors would take about 215 core-minutes against about 17 left in CI's budget.
+     - medium
+     - Planned: the column's sign-off rows at tt, every corner in a make target outside CI, the model for the 512-row column.
+     - Not built.
+   * - R33
+     - match_lsb compares integer words at three inputs in windows the model places itself.
+     - medium
+     - Planned: unrounded codes at WRT's fall, five inputs away from the calibration levels, and one whole ramp.
+     - Not built. Planned row model_match.
+   * - R34
+     - dr_db is labelled model but is the noise deck's estimate; the COLON edge is counted twice and the Gray pre-drivers sit in the energy.
+     - low
+     - Planned: dr_db labelled a schematic estimate, each edge counted once, the energy printed by block and phase.
+     - Not built.
+   * - R35
+     - Of 14 planted slips in the model's bookkeeping the tests caught 4.
+     - medium
+     - Planned: a model run on a hand-written parameter file, and tests of the integral, mean and file reader.
+     - Not built; tests/test_model_meas.py holds today's 18 cases.
+   * - R36
+     - Conversion energy about 1.0 nJ at ff and fs against 0.45 nJ at tt.
+     - low
+     - Planned, after the column: a first stage that stays off until the last tens of mV.
+     - Not built; the energy row is judged at tt.
+   * - R37
+     - Clean-clone CI runs of commit baea935 on a slower 8-core machine passed typ's 40-minute limit and ended SIGNOFF FAIL.
+     - high
+     - Planned: a cheaper whole-ramp frame; until then typ's time-out raised only as far as CI needs, with the cost on pending.
+     - Not built; signoff/pending row ci_time carries CI's time.
+   * - R38
+     - At long integrations (5 ms, 160 pA full scale) the DI device's injection efficiency falls to 0.3-0.83 with a 1 GOhm detector, and the transfer bends.
+     - low
+     - Planned: the model carries the efficiency against current, and the datasheet states the integration times, currents and detector resistances over which the rows hold.
+     - Not built.

@@ -167,11 +167,12 @@ by `make unit BENCH=name CORNER=corner`.
     wider or shorter inverter devices, a diode load on CG (90 degrees, but INT settles at 0.14-0.17
     V at ten times full scale), a Miller capacitor from CG to INT (rings worse), a second fast path
     with its own trip (the trips overlap over corners). Fix: CG is made the dominant pole with an
-    nfet MOS capacitor (W 4 L 8) and the inverter at L 1: 55.8 degrees (ff, full scale) to 121
-    degrees. The price is a deeper first dip: INT falls to about 0 V at ten times full scale and
-    -0.15 V at a hundred times (ss, sf) while CG slews up, then settles at 0.31-0.44 V. The dip
-    forward-biases no junction by more than 0.17 V and ends before the sample phase; overrange still
-    reads 4095 at every corner.
+    nfet MOS capacitor and the inverter at L 1. That held from full-scale current up, and below it
+    the margin fell again until a keep-alive joined it (note 63). The price is a first dip while CG
+    slews up: at ten times full scale INT falls to 0.02-0.13 V and at a hundred times to -0.11 to
+    -0.04 V, then sits at 0.31-0.40 V 50 us on (front_clamp on the leaves, five corners, commit
+    8143bf2). The dip forward-biases no junction by more than 0.12 V and ends before the sample
+    phase; overrange still reads 4095 at every corner.
 40. **The noise bench read a leaking reset device as capacitance.** VRST and RST_N both sat at VDD, so
     the lvt reset pfet was at Vgs = 0 with 1 V across it, and C_INT taken as |I|/omega read 18.5 pF at
     ff 70 C. Fix: VRST at V_TOP less the pedestal and C from the imaginary part of each current:
@@ -249,31 +250,29 @@ by `make unit BENCH=name CORNER=corner`.
 
 `make crossed` ran each block's shortest benches once at five crossed corners (corners/crossed.toml):
 ss_hot (ss 1.6 V 70 C), ff_hot_low (ff 1.6 V 70 C), ff_cold (ff 1.98 V 0 C), ss_rc_low (ss 1.6 V 0 C,
-res and cap low) and ff_rc_high (ff 1.98 V 70 C, res and cap high). The run was made at commit
-fa67468, on which the pixel benches (window, overrange, stability) use the extracted core and the
-unit decks the schematic leaves. No block stopped working and no row was missed; the clamp's level
-after 50 us at ten times full scale comes 1 mV under its 0.3 V target at ff_cold, and its first dip
-goes below 0 V there and at ss_rc_low (note 39). An earlier run, at commit 37556fc before the core
-was compacted and EN moved, gave the same verdicts. A later run, at commit 060adb5 (the write
-pulse shortened, note 58, and window run on the pixel alone, note 57), gave the same figures within
-one in the table's last digit, and the write pulse widths of its last row, all inside the
-one-shot's 20-60 ns plan on the extracted core (comp_window on the schematic gives 18.5 ns at
-ff_cold).
+res and cap low) and ff_rc_high (ff 1.98 V 70 C, res and cap high). The table is the run at commit
+8143bf2, on which the pixel benches (window, overrange, stability) use the extracted core and the
+unit decks the schematic leaves. No block stopped working and no row was missed. The clamp's first
+dip at a hundred times full scale goes below 0 V at ff_cold and ss_rc_low (note 39), and its
+least margin at these corners is 73.1 deg (ff_rc_high, clamped with no photocurrent); the 55.9 deg
+at ss_hot is the column's loop reading a 1. At ss_hot and ff_hot_low the reset device leaks into
+INT (open problems). Earlier runs, at commits 37556fc, fa67468 and 060adb5, before the keep-alive,
+gave the same verdicts.
 
 | block | figure | ss_hot | ff_hot_low | ff_cold | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| kp_front | reset error, mV (front_reset) | -0.0067 | -0.0045 | -0.0027 | -0.0038 | -0.0047 |
-| kp_front | clamp: INT after 50 us at 10x, V (front_clamp) | 0.390 | 0.377 | 0.299 | 0.341 | 0.342 |
-| kp_front | clamp: first dip at 10x, V | 0.103 | 0.148 | -0.026 | -0.010 | 0.084 |
-| kp_front | clamp: first dip at 100x, V | -0.077 | -0.034 | -0.161 | -0.162 | -0.078 |
-| kp_front, kp_colbit | least phase margin, deg (stability) | 55.9 | 79.0 | 87.0 | 87.6 | 53.6 |
-| kp_sample | AZ injection, worst of 30 samples, mV (front_inj; row at most 2) | -0.72 | -0.99 | -1.10 | -0.86 | -0.91 |
-| kp_comp | current 50 mV before the crossing over the peak (comp_window) | 0.084 | 0.066 | 0.049 | 0.058 | 0.059 |
+| kp_front | reset error, mV (front_reset) | -0.0067 | -0.0046 | -0.0027 | -0.0038 | -0.0047 |
+| kp_front | clamp: INT after 50 us at 10x, V (front_clamp) | 0.390 | 0.377 | 0.315 | 0.360 | 0.342 |
+| kp_front | clamp: first dip at 10x, V | 0.140 | 0.183 | 0.003 | 0.022 | 0.118 |
+| kp_front | clamp: first dip at 100x, V | -0.025 | 0.015 | -0.123 | -0.118 | -0.035 |
+| kp_front, kp_colbit | least phase margin, deg (stability) | 55.9 | 75.2 | 73.3 | 80.4 | 73.1 |
+| kp_sample | AZ injection, worst of 30 samples, mV (front_inj; row at most 2) | -0.71 | -0.98 | -1.08 | -0.85 | -0.90 |
+| kp_comp | current 50 mV before the crossing over the peak (comp_window) | 0.084 | 0.066 | 0.050 | 0.058 | 0.060 |
 | kp_comp | dark pixel: one pulse after the crossing, delay us (comp_dark) | 0.48 | 0.20 | 1.06 | 1.18 | 0.49 |
 | kp_mem, kp_colbit | stored 0 rise while the line steps to VDDB, mV (mem_rw; both bits read right) | 56 | 28 | 74 | 98 | 31 |
-| pixel | window: before_ratio (row at most 0.1) | 0.076 | 0.074 | 0.063 | 0.057 | 0.062 |
+| pixel | window: before_ratio (row at most 0.1) | 0.078 | 0.069 | 0.058 | 0.061 | 0.063 |
 | pixel | overrange: code (row 4095), one pulse in force | 4095 | 4095 | 4095 | 4095 | 4095 |
-| pixel | write pulse width, ns (window, commit 060adb5) | 56.9 | 42.3 | 23.0 | 51.5 | 28.5 |
+| pixel | write pulse width, ns (window) | 56.9 | 41.5 | 21.8 | 51.5 | 28.5 |
 
 ## Extracted core joined
 
@@ -383,6 +382,39 @@ ff_cold).
     tables as the model holds them, one for each bus level; the clean-clone run of commit 060adb5
     wrote the datasheet.
 
+## Clamp loop at small currents
+
+63. **The INT clamp loop had 11.9-38.1 degrees of margin while it held less than about full-scale
+    current.** The stability bench held the clamp at 1, 10 and 100 times full scale only, the
+    least current that reaches the clamp in the benches' 50 us. Once INT reaches the clamp it
+    carries whatever the detector gives until the next reset, down to the 0.15 nA that the 1 GOhm
+    shunt draws through the DI device with no photocurrent. Held there and at 0.3, 1 and 4 nA, the
+    extracted core had 11.9 (fs) to 19.8 deg (ss) with no photocurrent and 32.0-79.7 deg at 4 nA
+    (stability bench, five corners, commit cc3592a). The pixel held at the clamp with no
+    photocurrent oscillated, 0.4-10.5 mV p-p on INT, and a 10 % step of 1 nA overshot on CG by 8-58
+    % (front_clamp of commit 8143bf2 on the leaves of commit cc3592a, five corners). Cause: M3
+    runs in weak inversion, so INT's pole (M3's gm over C_INT) falls in proportion to the clamped
+    current, while the crossover (the inverter's gm over MC) stays where it is. Fix: a keep-alive.
+    MB, a 16:1 copy of the inverter's pull-down M5, diode-connected from INT, is switched to VSS by
+    MS while CG is up, so M3 carries at least 16 times the inverter's own current and the two
+    frequencies keep their ratio at any clamped current and corner; MC is now W 4 L 4, which halves
+    CG's slew time on an over-range step. Extracted: 68.7 deg (sf, no photocurrent) to 120.3 deg
+    over every clamp point and corner (at fs and a hundred times the loop gain is 0.93, so there
+    is no crossover); held, no ripple, and the step overshoots by 2.1 % at most (front_clamp, the
+    same run). Tried first, on the leaves in a deck of the clamp alone: a sink biased by VBDI and
+    switched by CG, whose current followed the DI device's bias rather than the loop's, and the
+    copy of M5 below its switch, whose gate is inverted over the whole swing: 55 fF more on INT and
+    C_MOS flat within 15.6 % at ff against 13.6 %. Diode-connected above its switch the copy floats
+    when off (front_cv 10.9-12.8 %, commit 8143bf2), but its diffusions leak: the front end draws
+    2.8 pA from INT at 0.45 V and 3.3 pA at 1.45 V at ff 70 C, against 0.5 and 0.6 pA before,
+    where the shunt draws 150 pA with no photocurrent. A pixel that comes down to the clamp with no
+    photocurrent dips once, up to 77 mV below its level, while the switch turns on ahead of M3
+    (0.29-0.32 V at tt, ff and fs; none at ss and sf). The stability bench breaks the loop at the inverter's output, since the follower and
+    the switch both hang on CG; on the old clamp it gives the margins of the break at M3's gate.
+    Drawn in the room that the smaller MC frees below C_S, the core keeps its size. The generator
+    gives each of MB's fingers its own gate pad, joined in metal1 with the INT drain, and MB's INT
+    via2 stops 0.13 um short of the capacitor layer, which via2 may come no nearer than 0.1 um.
+
 ## Open problems
 
 - The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
@@ -391,9 +423,12 @@ ff_cold).
   check with a column of pixels sharing VREF.
 - A stored '0' rises 28-98 mV while its bus line steps from VBL to VDDB (mem_rw at the crossed
   corners), through the write device's overlap: harmless against the read's threshold.
-- The clamp's first dip reaches about 0 V at ten times full scale and -0.16 V at a hundred times
-  before INT settles (note 39), and at ff_cold its level after 50 us is 0.299 V against the 0.3 V
-  target (crossed corners).
+- The clamp's first dip reaches 0.003 V at ten times full scale and -0.12 V at a hundred times at
+  ff_cold before INT settles (notes 39 and 63, crossed corners).
+- At ff, 1.6 V and 70 C the reset device leaks 5.0 nA into INT held at 0.45 V: its gate, RST_N at
+  VDD, sits only 0.16 V above its source, VRST (front_clamp at ff_hot_low, commit 8143bf2, and a
+  check deck in that run's folder, where a gate 0.4 V higher leaves 2.5 pA). At ss, 1.6 V and 70 C
+  it is 3.9 pA. Neither is a corner of the specification.
 - Conversion energy is about 1.0 nJ at ff and fs against 0.45 nJ at tt (the model bench at each
   corner, working tree on commit 05f5d79); the energy row is judged at tt only. The pixel's own
   share in convert (energy_pixel_convert_nj) is 0.45 and 0.53 nJ there against 0.20 nJ at tt; the
