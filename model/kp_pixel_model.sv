@@ -312,9 +312,17 @@ module kp_pixel_model (
   // the detector current turns into voltage. EN turning on kicks the node by a charge that
   // falls a little with the current, and is larger in the first frame after power-up, where the
   // comparator's parked tail node starts lower.
+  // The fit may put the release ahead of the line's edge (reset_delay < 0): the node then
+  // starts as if it had integrated that long, since a delay cannot run backwards.
   task automatic release_reset(input int number, input real v);
-    #(reset_delay * 1.0e9);
-    if (number == line_event && rst_n && !ad && node_mode == HELD) start_integrating(v);
+    if (reset_delay > 0.0) #(reset_delay * 1.0e9);
+    if (number == line_event && rst_n && !ad && node_mode == HELD) begin
+      start_integrating(v);
+      if (reset_delay < 0.0) begin
+        node_q = node_q + i_node * reset_delay;
+        v_int = integrated_voltage(node_t);
+      end
+    end
   endtask
 
   task automatic enable_kick(input int number, input real kick);

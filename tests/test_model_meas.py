@@ -134,6 +134,18 @@ def main():
     ok, log = model_run(good, "good")
     check("the model runs on tests/cases/kp_model_tt.par", ok, log[-500:])
     lines = open(good).read().splitlines()
+    # a reset switch that lets go ahead of the line's edge: the node integrates from then on
+    early = os.path.join(WORK, "early.par")
+    with open(early, "w") as f:
+        f.write("\n".join(l if not l.startswith("reset_delay ") else "reset_delay -3e-9" for l in lines) + "\n")
+    ok_early, log_early = model_run(early, "early")
+    v_good = float(open(os.path.join(WORK, "good.out")).read().split()[3]) if ok else None
+    v_early = float(open(os.path.join(WORK, "early.out")).read().split()[3]) if ok_early else None
+    delay = float(next(l.split()[1] for l in lines if l.startswith("reset_delay ")))
+    want = (delay + 3e-9) * 1e-9 / 0.8e-12
+    check("a negative reset delay integrates the node from before the edge",
+          ok_early and v_good is not None and abs((v_good - v_early) - want) < 0.3 * want,
+          f"V(INT) as AZ opens {v_early} against {v_good}, expected {want * 1e6:.2f} uV lower; {log_early[-300:]}")
     garbled = os.path.join(WORK, "garbled.par")
     with open(garbled, "w") as f:
         f.write("\n".join(l if not l.startswith("vx_gain ") else "vx_gain 0.7.48" for l in lines) + "\n")

@@ -415,6 +415,18 @@ gave the same verdicts.
     gives each of MB's fingers its own gate pad, joined in metal1 with the INT drain, and MB's INT
     via2 stops 0.13 um short of the capacitor layer, which via2 may come no nearer than 0.1 um.
 
+64. **The model held its node in reset at ss and sf once the keep-alive was drawn.** In the
+    clean-clone run of commit 11d73cf the model bench gave no value at ss and sf: every model code
+    read 55, and the transistor windows placed from them missed. With MB on INT, the front run's
+    fit of the reset step against the DI current moved (slope -11.3 ns against -8.8 ns at ss,
+    commit baea935), which put the reset switch's release 0.64 ns (ss) and 0.98 ns (sf) ahead of
+    RST_N's edge at the pixel. The model waited #(reset_delay), and Icarus takes a negative delay
+    as an enormous one, so the node never left reset. Fix: the model starts the node at the edge,
+    as if it had integrated over the release's lead; tests/test_model_meas.py runs the model with
+    reset_delay -3 ns and checks V(INT) as AZ opens (the old model fails it). The model bench at
+    ss and sf then gave model_match 1 LSB and the transistor codes 337-3801 against the model's
+    337-3800 (signoff sim at ss and sf, commit 11d73cf with this note's fix).
+
 ## Open problems
 
 - The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
