@@ -1,6 +1,6 @@
 # Kaipix datasheet
 
-scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit 70952cb. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (25 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
+scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit a275847. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (25 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
 
 ## Design
 
@@ -17,7 +17,7 @@ Kaipix is a SKY130 hard IP for an infrared digital-pixel readout. A pixel integr
 
 C_S sits between INT, its bottom plate, and VX. While AZ holds VX at VREF, the pixel integrates on C_MOS and C_S together. Then AZ opens, AD drives INT with the ramp, and the comparator trips when the ramp passes the integrated voltage, whatever the coupling of C_S to VX. The code is therefore (V_TOP - V_INT)/LSB plus the comparator's offset. Reset leaves INT a pedestal below V_TOP, so a dark pixel reads about code 48, and an over-range pixel writes the last code in the force phase.
 
-The pixel core (kp_front, kp_sample, kp_comp and kp_mem) is drawn as one Magic cell, kp_pixel, and extracted flat. It covers 1298.77 um2. Its own sign-off run ended PASS. DRC found no violation, LVS found that 94 devices and 28 ports match, and the largest coupling from a Gray bus line to VX in the extraction is 0 fF (at most 0.01 fF). The column, twelve kp_colbit with 1.5 pF of wire a bus line, stays schematic.
+The pixel core (kp_front, kp_sample, kp_comp and kp_mem) is drawn as one Magic cell, kp_pixel, and extracted flat. It covers 1298.77 um2. Its own sign-off run ended PASS. DRC found no violation, LVS found that 96 devices and 28 ports match, and the largest coupling from a Gray bus line to VX in the extraction is 0 fF (at most 0.01 fF). The column, twelve kp_colbit with 1.5 pF of wire a bus line, stays schematic.
 
 ## Pins
 
@@ -74,32 +74,32 @@ Every figure is the sign-off run's. Min and max are taken over the corners or mi
 
 | Row | Quantity | Limit | Min | Typ (tt) | Max | Unit | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| `lin_inl` | Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.2122 (ss) | 0.3021 | 0.4376 (sf) | LSB | extracted | met |
-| `lin_offset` | Offset before correction: fit at the window centre less the ideal code | -40 to 40 | 0.556 (ff) | 3.537 | 6.906 (sf) | LSB | extracted | met |
-| `gain_tt` | Gain at tt, codes per LSB of input | at least 0 |  | 1.0024 |  |  | extracted | met |
-| `gain_ss` | Gain at ss, codes per LSB of input | at least 0 | 0.99991 (ss) |  |  |  | extracted | met |
-| `gain_ff` | Gain at ff, codes per LSB of input | at least 0 | 0.99321 (ff) |  |  |  | extracted | met |
-| `gain_sf` | Gain at sf, codes per LSB of input | at least 0 | 0.99547 (sf) |  |  |  | extracted | met |
-| `gain_fs` | Gain at fs, codes per LSB of input | at least 0 | 0.98894 (fs) |  |  |  | extracted | met |
-| `gain_ss_vs_tt` | gain_ss / gain_tt | 0.95 to 1.05 |  |  | 0.997516 (ss) |  | extracted | met |
-| `gain_ff_vs_tt` | gain_ff / gain_tt | 0.95 to 1.05 |  |  | 0.990832 (ff) |  | extracted | met |
-| `gain_sf_vs_tt` | gain_sf / gain_tt | 0.95 to 1.05 |  |  | 0.993087 (sf) |  | extracted | met |
-| `gain_fs_vs_tt` | gain_fs / gain_tt | 0.95 to 1.05 |  |  | 0.986572 (fs) |  | extracted | met |
-| `current_before` | Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.05626 (ff) | 0.06298 | 0.06508 (ss) |  | extracted | met |
-| `current_after` | Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 2.57e-06 (tt) | 2.57e-06 | 0.0001882 (fs) |  | extracted | met |
+| `lin_inl` | Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.0378 (fs) | 0.452 | 0.452 (tt) | LSB | extracted | met |
+| `lin_offset` | Offset before correction: fit at the window centre less the ideal code | -40 to 40 | 0.515 (ff) | 3.295 | 6.71 (sf) | LSB | extracted | met |
+| `gain_tt` | Gain at tt, codes per LSB of input | at least 0 |  | 1.00245 |  |  | extracted | met |
+| `gain_ss` | Gain at ss, codes per LSB of input | at least 0 | 1.00163 (ss) |  |  |  | extracted | met |
+| `gain_ff` | Gain at ff, codes per LSB of input | at least 0 | 0.99238 (ff) |  |  |  | extracted | met |
+| `gain_sf` | Gain at sf, codes per LSB of input | at least 0 | 1.00472 (sf) |  |  |  | extracted | met |
+| `gain_fs` | Gain at fs, codes per LSB of input | at least 0 | 1.00157 (fs) |  |  |  | extracted | met |
+| `gain_ss_vs_tt` | gain_ss / gain_tt | 0.95 to 1.05 |  |  | 0.999182 (ss) |  | extracted | met |
+| `gain_ff_vs_tt` | gain_ff / gain_tt | 0.95 to 1.05 |  |  | 0.989955 (ff) |  | extracted | met |
+| `gain_sf_vs_tt` | gain_sf / gain_tt | 0.95 to 1.05 |  |  | 1.00226 (sf) |  | extracted | met |
+| `gain_fs_vs_tt` | gain_fs / gain_tt | 0.95 to 1.05 |  |  | 0.999122 (fs) |  | extracted | met |
+| `current_before` | Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.05336 (sf) | 0.06368 | 0.07046 (ss) |  | extracted | met |
+| `current_after` | Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 4.45e-06 (tt) | 4.45e-06 | 0.0001851 (fs) |  | extracted | met |
 | `write_once` | Share of 30 mismatch samples that fire exactly one write pulse (29 of 30 needed) | at least 0.966 | 1 (ss, mean of 30 samples) |  |  |  | extracted | met |
 | `write_code` | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | 1 |  | extracted | met |
-| `fpn` | Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 |  | 10.9188 (sigma of 30 samples) |  | LSB | extracted | met |
+| `fpn` | Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 |  | 12.0354 (sigma of 30 samples) |  | LSB | extracted | met |
 | `retention` | Bits of a stored word read wrong after a 1 ms hold | at most 0 |  |  | 0 (ff) |  | extracted | met |
 | `noise` | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 131.396 (ss, 70 C) | 137.903 (70 C) | 147.179 (ff, 70 C) | uV | schematic | met |
-| `energy` | Conversion energy less the Gray-bus drive, from the model | at most 0.6 |  | 0.44821 |  | nJ | model | met |
-| `mean_over_peak` | Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 |  | 0.01343 |  |  | model | met |
-| `model_match` | Model code against the transistor code at the same inputs, worst | at most 2 | 1 | 1 | 1 | LSB | model | met |
-| `main_typ` | Whole ramp at typical: word read through the column and sequencer less the ideal code | -40 to 40 |  | 3.89 |  | LSB | extracted | met |
+| `energy` | Conversion energy less the Gray-bus drive, from the model | at most 0.6 |  | 0.44758 |  | nJ | model | met |
+| `mean_over_peak` | Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 |  | 0.01488 |  |  | model | met |
+| `model_match` | Model code against the transistor code at the same inputs, worst | at most 2 | 0 (ff) | 1 | 1 | LSB | model | met |
+| `main_typ` | Whole ramp at typical: word read through the column and sequencer less the ideal code | -40 to 40 |  | 3.31 |  | LSB | extracted | met |
 | `main_typ_read` | 1 where exactly one write pulse fired and the word read equals the bus at its edge | at least 1 |  | 1 |  |  | extracted | met |
-| `main_corners` | Whole chain over a ramp window at every corner: word read less the ideal code | -40 to 40 | 0.76 (ff) | 3.79 | 7.26 (sf) | LSB | extracted | met |
+| `main_corners` | Whole chain over a ramp window at every corner: word read less the ideal code | -40 to 40 | 0.83 (ff) | 3.86 | 6.99 (sf) | LSB | extracted | met |
 | `main_corners_read` | 1 where each frame's word, Gray 101010101010 and 010101010101, reads back as written | at least 1 | 1 | 1 | 1 |  | extracted | met |
-| `stability` | Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 55.668 (ff) | 80.807 | 87.359 (ss) | deg | extracted | met |
+| `stability` | Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 68.728 (sf) | 77.524 | 81.823 (fs) | deg | extracted | met |
 | `logic_bench` | Checks failed by the sequencer's self-checking bench around the model | at most 0 |  | 0 |  |  | RTL | met |
 | `logic_reset` | Outputs unknown (X or Z) after reset in Icarus | at most 0 |  | 0 |  |  | RTL | met |
 | `flow_violations` | Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 |  | 0 |  |  | flow | met |
@@ -119,12 +119,12 @@ Every figure is the sign-off run's. Min and max are taken over the corners or mi
 |---|---|---|---|---|---|---|---|---|
 | `overrange` | Ten times full-scale current: the last 32 codes and force store 4095 | 4095 to 4095 | 4095 | 4095 | 4095 |  | extracted | met |
 | `overrange_once` | That pixel fires exactly one write pulse, in force | at least 1 | 1 | 1 | 1 |  | extracted | met |
-| `dark_code` | A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | -40 to 40 | 0.446 (ff) | 4.371 | 7.26 (sf) | LSB | extracted | met |
+| `dark_code` | A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | -40 to 40 | 0.948 (ff) | 4.062 | 7.833 (sf) | LSB | extracted | met |
 | `dark_read` | That pixel fires exactly one write pulse, in convert, and the word read equals the bus at WRT's fall | at least 1 | 1 | 1 | 1 |  | extracted | met |
 | `lin_once` | Each of the five linearity inputs fires exactly one write pulse, in convert | at least 1 | 1 | 1 | 1 |  | extracted | met |
 | `fpn_once` | Each FPN sample fires exactly one write pulse, in convert, so its code is its crossing's | at least 1 | 1 |  | 1 |  | extracted | met |
 | `window_once` | The window's pixel fires exactly one write pulse, in convert | at least 1 | 1 | 1 | 1 |  | extracted | met |
-| `bright_code` | A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | -40 to 40 | 0.86 (ff) | 3.44 | 7.31 (sf) | LSB | extracted | met |
+| `bright_code` | A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | -40 to 40 | 0.62 (ff) | 4.31 | 7.21 (sf) | LSB | extracted | met |
 | `bright_once` | That pixel fires exactly one write pulse, in convert (not at RLAT's fall) | at least 1 | 1 | 1 | 1 |  | extracted | met |
 
 ## Timing
@@ -146,8 +146,8 @@ EN rises in the last cycles of integrate, earlier than the 2 cycles before AZ op
 
 | Measured | Min | Max | Bench |
 |---|---|---|---|
-| WRT pulse width, ns | 28.422 (ff) | 51.551 (ss) | window |
-| Read margin, the capture edge less the last OUT edge after RD rises, ns | 744.48 (ss) | 767.93 (ff) | frame |
+| WRT pulse width, ns | 29.361 (ff) | 52.956 (ss) | window |
+| Read margin, the capture edge less the last OUT edge after RD rises, ns | 744.38 (ss) | 767.97 (ff) | frame |
 
 ## Plots
 
