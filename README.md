@@ -46,8 +46,8 @@ standard-cell view is at 1.95 V and -40 C, 30 mV below the IP's top supply.
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit 70952cb, 2026-12-20, 8 cores, CI=true, no HOME,
-which exited 0: `make test` and then `make datasheet` took 30.4 minutes and 132.9 core-minutes,
+From one `.ci/run` on a clean clone of commit a275847, 2026-12-21, 8 cores, CI=true, no HOME,
+which exited 0: `make test` and then `make datasheet` took 36.2 minutes and 148.9 core-minutes,
 against the project's CI budget of 30 minutes and 150 core-minutes (signoff/pending, ci_time).
 `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core has no DRC error, matches
 its schematic in LVS, and the largest coupling from a bus line to VX in its extraction is 0 fF
@@ -56,40 +56,37 @@ it (spec/table.md), follows. Every pixel row ran on the extracted core beside th
 schematic, which is why signoff's status reads "on the schematic"; the noise row alone ran on the
 leaves' schematics. The model rows come from the real-number model, with parameters from the
 extracted core and the column's schematic at each corner, and the logic and flow rows from kp_seq
-in Icarus and in the stock flow. Runs of commits 633baba (31.1 minutes, 141.6 core-minutes),
-060adb5 (32.2 minutes, 134.1 core-minutes) and 4b32abd (34.3 minutes and 151.0 core-minutes of
-`make test`) gave the same table; in the 4b32abd run `make datasheet` stopped, since the script
-wanted a finer transfer than the model bench writes, and the script now takes the bench's own
-transition levels. doc/datasheet.md, written by
-`make datasheet` in the 70952cb run, gives every row's limit, min, typ at tt and max with the view
-it was simulated on, the pins with their bench levels, the phase table and the plots: the model's
-transfer and INL with the transistor codes, supply current, FPN histogram, retention droop and
-layout.
+in Icarus and in the stock flow. The stability row holds the INT clamp from no photocurrent to a
+hundred times full scale, and the column's bus clamp reading a 0 and a 1. doc/datasheet.md,
+written by `make datasheet` in the same run, gives every row's limit, min, typ at tt and max with
+the view it was simulated on, the pins with their bench levels, the phase table and the plots:
+the model's transfer and INL with the transistor codes, supply current, FPN histogram, retention
+droop and layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.4376 | LSB | sf | 0.2122 | 0.4376 | met on the schematic |
-| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 6.906 | LSB | sf | 0.556 | 6.906 | met on the schematic |
-| Gain at tt, codes per LSB of input | at least 0 | 1.0024 |  | tt | 1.0024 | 1.0024 | met on the schematic |
-| Gain at ss, codes per LSB of input | at least 0 | 0.99991 |  | ss | 0.99991 | 0.99991 | met on the schematic |
-| Gain at ff, codes per LSB of input | at least 0 | 0.99321 |  | ff | 0.99321 | 0.99321 | met on the schematic |
-| Gain at sf, codes per LSB of input | at least 0 | 0.99547 |  | sf | 0.99547 | 0.99547 | met on the schematic |
-| Gain at fs, codes per LSB of input | at least 0 | 0.98894 |  | fs | 0.98894 | 0.98894 | met on the schematic |
-| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.06508 |  | ss | 0.05626 | 0.06508 | met |
-| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001882 |  | fs | 2.57e-06 | 0.0001882 | met |
+| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.452 | LSB | tt | 0.0378 | 0.452 | met on the schematic |
+| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 6.71 | LSB | sf | 0.515 | 6.71 | met on the schematic |
+| Gain at tt, codes per LSB of input | at least 0 | 1.0025 |  | tt | 1.0025 | 1.0025 | met on the schematic |
+| Gain at ss, codes per LSB of input | at least 0 | 1.0016 |  | ss | 1.0016 | 1.0016 | met on the schematic |
+| Gain at ff, codes per LSB of input | at least 0 | 0.99238 |  | ff | 0.99238 | 0.99238 | met on the schematic |
+| Gain at sf, codes per LSB of input | at least 0 | 1.0047 |  | sf | 1.0047 | 1.0047 | met on the schematic |
+| Gain at fs, codes per LSB of input | at least 0 | 1.0016 |  | fs | 1.0016 | 1.0016 | met on the schematic |
+| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.07046 |  | ss | 0.05336 | 0.07046 | met |
+| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001851 |  | fs | 4.45e-06 | 0.0001851 | met |
 | Share of 30 mismatch samples that fire exactly one write pulse (29 of 30 needed) | at least 0.966 | 1 |  | ss, mean of 30 samples | 1 | 1 | met on the schematic |
 | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | ss sample 1 | 1 | 1 | met on the schematic |
-| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 10.919 | LSB | tt, sigma of 30 samples | 10.919 | 10.919 | met on the schematic |
+| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 12.035 | LSB | tt, sigma of 30 samples | 12.035 | 12.035 | met on the schematic |
 | Bits of a stored word read wrong after a 1 ms hold | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic |
 | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 147.18 | uV | ff temp=70 | 131.4 | 147.18 | met on the schematic |
-| Conversion energy less the Gray-bus drive, from the model | at most 0.6 | 0.44821 | nJ | tt | 0.44821 | 0.44821 | met on the schematic |
-| Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 | 0.01343 |  | tt | 0.01343 | 0.01343 | met on the schematic |
-| Model code against the transistor code at the same inputs, worst | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 3.89 | LSB | tt | 3.89 | 3.89 | met on the schematic |
+| Conversion energy less the Gray-bus drive, from the model | at most 0.6 | 0.44758 | nJ | tt | 0.44758 | 0.44758 | met on the schematic |
+| Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 | 0.01488 |  | tt | 0.01488 | 0.01488 | met on the schematic |
+| Model code against the transistor code at the same inputs, worst | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 3.31 | LSB | tt | 3.31 | 3.31 | met on the schematic |
 | 1 where exactly one write pulse fired and the word read equals the bus at its edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 7.26 | LSB | sf | 0.76 | 7.26 | met on the schematic |
+| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 6.99 | LSB | sf | 0.83 | 6.99 | met on the schematic |
 | 1 where each frame's word, Gray 101010101010 and 010101010101, reads back as written | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 55.668 | deg | ff | 55.668 | 87.359 | met on the schematic |
+| Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 68.728 | deg | sf | 68.728 | 81.823 | met on the schematic |
 | Checks failed by the sequencer's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown (X or Z) after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -99,12 +96,12 @@ layout.
 | Model dynamic range: full swing over read noise | at least 74 | 75.773 | dB | ff | 75.773 | 77.315 | met on the schematic (stretch) |
 | Ten times full-scale current: the last 32 codes and force store 4095 | at least 4095, at most 4095 | 4095 |  | tt | 4095 | 4095 | met on the schematic |
 | That pixel fires exactly one write pulse, in force | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.26 | LSB | sf | 0.446 | 7.26 | met on the schematic |
+| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.833 | LSB | sf | 0.948 | 7.833 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert, and the word read equals the bus at WRT's fall | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each of the five linearity inputs fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each FPN sample fires exactly one write pulse, in convert, so its code is its crossing's | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | The window's pixel fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met |
-| A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | at least -40, at most 40 | 7.31 | LSB | sf | 0.86 | 7.31 | met on the schematic |
+| A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | at least -40, at most 40 | 7.21 | LSB | sf | 0.62 | 7.21 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert (not at RLAT's fall) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 The drawn core's own configuration (signoff/kp_pixel.toml) in the same run:
