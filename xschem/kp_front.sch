@@ -14,7 +14,7 @@ No varactor: its model's inner node made the
 operating point singular.} -20 150 0 0 0.2 0.2 {}
 T {clamp trip inverter, supplied from VAB: conducts only
 while INT < VAB - |Vtp|; 2:1 with M5 sets the trip,
-INT settles at 0.31-0.44 V over corners.
+INT settles at 0.31-0.40 V over corners.
 L = 1: its gain with MC sets the loop's crossover} 20 -390 0 0 0.2 0.2 {}
 T {MC: CG made the clamp loop's dominant pole; with the
 keep-alive over 60 deg at any clamped current, and small
@@ -25,7 +25,7 @@ is up. M3 then carries at least 16 times the inverter's own
 current, so INT's pole (M3's gm over C_INT) keeps its ratio
 to the crossover (the inverter's gm over MC) at any clamped
 current, none included. Off, MB floats and adds little
-capacitance to INT; its diffusions leak about 2 pA at ff 70 C} 240 60 0 0 0.2 0.2 {}
+capacitance to INT; its diffusions leak about 2.3 pA at ff 70 C} 240 60 0 0 0.2 0.2 {}
 T {MS: L 2, off (gate at VSS) while INT is above the trip} 240 260 0 0 0.2 0.2 {}
 T {clamp follower: lvt, minimum, little charge on CG;
 Vgs = -INT (off) above the trip} 420 -260 0 0 0.2 0.2 {}

@@ -398,22 +398,25 @@ gave the same verdicts.
     MB, a 16:1 copy of the inverter's pull-down M5, diode-connected from INT, is switched to VSS by
     MS while CG is up, so M3 carries at least 16 times the inverter's own current and the two
     frequencies keep their ratio at any clamped current and corner; MC is now W 4 L 4, which halves
-    CG's slew time on an over-range step. Extracted: 68.7 deg (sf, no photocurrent) to 120.3 deg
-    over every clamp point and corner (at fs and a hundred times the loop gain is 0.93, so there
-    is no crossover); held, no ripple, and the step overshoots by 2.1 % at most (front_clamp, the
-    same run). Tried first, on the leaves in a deck of the clamp alone: a sink biased by VBDI and
+    CG's slew time on an over-range step. On the extracted core: 68.7 deg (sf, no photocurrent) to
+    120.3 deg over every clamp point and corner (stability bench, commit 8143bf2; at fs and a
+    hundred times the loop gain is 0.93, so there is no crossover). On the leaves the held pixel
+    shows no ripple and the step overshoots by 2.1 % at most (front_clamp, commit 8143bf2). Tried
+    first, on the leaves in a deck of the clamp alone that is not kept: a sink biased by VBDI and
     switched by CG, whose current followed the DI device's bias rather than the loop's, and the
     copy of M5 below its switch, whose gate is inverted over the whole swing: 55 fF more on INT and
     C_MOS flat within 15.6 % at ff against 13.6 %. Diode-connected above its switch the copy floats
     when off (front_cv 10.9-12.8 %, commit 8143bf2), but its diffusions leak: the front end draws
     2.8 pA from INT at 0.45 V and 3.3 pA at 1.45 V at ff 70 C, against 0.5 and 0.6 pA before,
-    where the shunt draws 150 pA with no photocurrent. A pixel that comes down to the clamp with no
-    photocurrent dips once, up to 77 mV below its level, while the switch turns on ahead of M3
-    (0.29-0.32 V at tt, ff and fs; none at ss and sf). The stability bench breaks the loop at the inverter's output, since the follower and
-    the switch both hang on CG; on the old clamp it gives the margins of the break at M3's gate.
-    Drawn in the room that the smaller MC frees below C_S, the core keeps its size. The generator
-    gives each of MB's fingers its own gate pad, joined in metal1 with the INT drain, and MB's INT
-    via2 stops 0.13 um short of the capacitor layer, which via2 may come no nearer than 0.1 um.
+    where the shunt draws 150 pA with no photocurrent (front_clamp on the leaves, commits 8143bf2
+    and cc3592a). A pixel that comes down to the clamp with no photocurrent dips once, up to 77 mV
+    below its level, while the switch turns on ahead of M3 (0.29-0.32 V at tt, ff and fs; none at
+    ss and sf; front_clamp, commit 8143bf2). The stability bench breaks the loop at the inverter's
+    output, since the follower and the switch both hang on CG; on the old clamp it gives the
+    margins of the break at M3's gate. Drawn in the room that the smaller MC frees below C_S, the
+    core keeps its size. The generator gives each of MB's fingers its own gate pad, joined in
+    metal1 with the INT drain, and MB's INT via2 stops 0.13 um short of the capacitor layer,
+    which via2 may come no nearer than 0.1 um.
 
 64. **The model held its node in reset at ss and sf once the keep-alive was drawn.** In the
     clean-clone run of commit 11d73cf the model bench gave no value at ss and sf: every model code
