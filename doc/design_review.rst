@@ -123,7 +123,7 @@ pixel core.
      - No loop's stability was shown; the INT clamp dipped to 0.23 V at ten times full scale. Later, holding small currents, the clamp had 12-38 deg.
      - high
      - The clamp loop had 8-14 degrees of margin (two high-impedance poles); CG is now its dominant pole (MOS capacitor W 4 L 4, inverter at L 1), and a keep-alive, a 16:1 copy of the inverter's pull-down switched on by CG, keeps the follower's current up (design notes 39, 63). INT settles above 0.3 V and overrange reads 4095.
-     - stability bench (Middlebrook's double injection), every corner, on the extracted core, the clamp held from no photocurrent to a hundred times full scale: row stability; tests/test_loop_margin.py; unit deck front_clamp. In the clean-clone run of commit a275847: least phase margin 68.7-81.8 deg over the five corners.
+     - stability bench (Middlebrook's double injection), every corner, on the extracted core, the clamp held from no photocurrent to a hundred times full scale: row stability; tests/test_loop_margin.py; unit deck front_clamp. In the clean-clone runs of commits a275847 and 92fedd7: least phase margin 68.7-81.8 deg over the five corners.
    * - R22
      - The noise bench held the reset pfet at Vgs = 0 with 1 V across it: C_INT read 18.5 pF at ff 70 C.
      - low
