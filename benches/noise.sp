@@ -1,9 +1,10 @@
 noise: noise referred to the integration node, an estimate from .noise plus kT/C
 * comparator term: .noise at S1 over the stage's low-frequency gain, at the crossing bias found
 * by a DC sweep of VX through VREF (VX 0.2 mV above the trip, stages on, latch clear), referred
-* from VX to INT by g = C_S/(C_S + C_VX). kT/C terms: reset on C_INT and VX sampling
-* kT C_MOS/(C_S C_INT). Left out: detector, DI and shunt noise, ramp and VREF source noise, and
-* quantisation.
+* from VX to INT by g = C_S/(C_S + C_VX). kT/C terms: reset on C_INT, and the AZ switch's charge.
+* AZ opens while INT floats, so that charge sits on C_VX plus C_S in series with C_MOS, and it moves
+* the trip at INT by the charge over C_S: vn_samp = sqrt(kT (C_VX + C_S C_MOS/C_INT))/C_S.
+* Left out: detector, DI and shunt noise, ramp and VREF source noise, and quantisation.
 .include benches/include/kp_bias.spi
 * ngspice's .noise runs only on the sparse solver, not on KLU.
 .options sparse
@@ -63,7 +64,7 @@ let vn_cmp = vn_vx/g
 let k = 1.380649e-23
 let c_mos = c_int - c_s
 let vn_rst = sqrt(k*tk/c_int)
-let vn_samp = sqrt(k*tk*c_mos/(c_s*c_int))
+let vn_samp = sqrt(k*tk*(c_vx + c_s*c_mos/c_int))/c_s
 let total = sqrt(vn_cmp^2 + vn_rst^2 + vn_samp^2)
 let total_uv = 1e6*total
 let cmp_uv = 1e6*vn_cmp

@@ -193,7 +193,7 @@ pixel core.
      - Of 14 planted slips in the model's bookkeeping the tests caught 4.
      - medium
      - Planned: a model run on a hand-written parameter file, and tests of the integral, mean and file reader.
-     - Not built; tests/test_model_meas.py holds today's 18 cases.
+     - Not built; tests/test_model_meas.py holds today's 19 cases.
    * - R36
      - Conversion energy about 1.0 nJ at ff and fs against 0.45 nJ at tt.
      - low

@@ -728,8 +728,10 @@ def document(ctx, layout_link):
         "integrates on C_MOS and C_S together. Then AZ opens, AD drives INT with the ramp, and the "
         "comparator trips when the ramp passes the integrated voltage, whatever the coupling of "
         "C_S to VX. The code is therefore (V_TOP - V_INT)/LSB plus the comparator's offset. Reset "
-        f"leaves INT a pedestal below V_TOP, so a dark pixel reads about code {ctx['pedestal']}, "
-        "and an over-range pixel writes the last code in the force phase.",
+        f"leaves INT a pedestal of {ctx['pedestal']} codes below V_TOP. A dark pixel reads above "
+        "it by the comparator's offset and by the charge that the detector's shunt draws through "
+        "the DI device, which grows with the integration time. An over-range pixel writes the "
+        "last code in the force phase.",
         "",
         f"The pixel core (kp_front, kp_sample, kp_comp and kp_mem) is drawn as one Magic cell, "
         f"kp_pixel, and extracted flat. It covers {number(ctx['area'])} um2. Its own sign-off run "

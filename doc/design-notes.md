@@ -176,8 +176,8 @@ by `make unit BENCH=name CORNER=corner`.
 40. **The noise bench read a leaking reset device as capacitance.** VRST and RST_N both sat at VDD, so
     the lvt reset pfet was at Vgs = 0 with 1 V across it, and C_INT taken as |I|/omega read 18.5 pF at
     ff 70 C. Fix: VRST at V_TOP less the pedestal and C from the imaginary part of each current:
-    C_INT 734 fF at ff. The total (147 uV at ff) did not move, because the reset and sampling terms
-    add to kT/C_S whatever C_INT is.
+    C_INT 734 fF at ff. The total did not move, because the reset and sampling terms together,
+    kT (C_S + C_VX)/C_S^2, do not depend on C_INT.
 41. **d_cosim's bridge cannot step back.** XSPICE hands d_cosim its inputs before the analog step to
     that time is accepted; when the step is rejected it calls d_cosim again at an earlier time, and
     Icarus, which has moved on, prints "time reversal" and voids the run. A digital clock (a gate ring
