@@ -78,7 +78,7 @@ pixel core.
      - The model bench characterised no read noise, and quantisation noise was left out: 74.3 dB at tt.
      - low
      - The model bench runs its own .noise and kT/C and adds LSB/sqrt(12).
-     - model bench, every corner: stretch row dynamic_range, from its own run of the noise deck. The noise row and that run use the leaves' schematics, since the deck drives INT and VX, which the drawn core has no ports for. In the clean-clone run of commit 4b32abd: dr_db 75.8-77.3 dB over the corners; the noise row 131.4-147.2 uV at 70 C.
+     - model bench, every corner: stretch row dynamic_range, from its own run of the noise deck. The noise row and that run use the leaves' schematics, since the deck drives INT and VX, which the drawn core has no ports for. In the clean-clone run of commit c8a4490: dr_db 75.1-76.8 dB over the corners; the noise row 141.4-162.2 uV at 70 C.
    * - R13
      - An nfet inversion capacitor loses capacitance below 0.6-0.7 V, so the gain varies over the range.
      - medium
@@ -127,8 +127,8 @@ pixel core.
    * - R22
      - The noise bench held the reset pfet at Vgs = 0 with 1 V across it: C_INT read 18.5 pF at ff 70 C.
      - low
-     - VRST at V_TOP less the pedestal, and capacitance from the imaginary part of each current.
-     - noise bench, every corner at 70 C, prints c_int_ff, c_s_ff and g (on the leaves' schematics, R12). In the clean-clone run of commit 4b32abd: total 131.4-147.2 uV, c_int_ff 728-809 fF.
+     - VRST at V_TOP less the pedestal, and capacitance from the imaginary part of each current. AZ opens while INT floats, so the sampling term is sqrt(kT (C_VX + C_S C_MOS/C_INT))/C_S.
+     - noise bench, every corner at 70 C, prints c_int_ff, c_s_ff, c_vx_ff and g (on the leaves' schematics, R12). In the clean-clone run of commit c8a4490: total 141.4-162.2 uV, sampling term 103.3-126.4 uV, c_int_ff 741-822 fF, c_vx_ff 68-70 fF.
    * - R23
      - Frame benches started from a transient operating point, leaving latches and VX undefined.
      - medium

@@ -46,10 +46,9 @@ standard-cell view is at 1.95 V and -40 C, 30 mV below the IP's top supply.
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit 92fedd7, 2026-12-21, 8 cores, CI=true, no HOME,
-which exited 0: `make test` and then `make datasheet` took 33.4 minutes and 154.4 core-minutes,
+From one `.ci/run` on a clean clone of commit c8a4490, 2026-12-21, 8 cores, CI=true, no HOME,
+which exited 0: `make test` and then `make datasheet` took 30.4 minutes and 130.7 core-minutes,
 against the project's CI budget of 30 minutes and 150 core-minutes (signoff/pending, ci_time).
-The run of commit a275847 (36.2 minutes, 148.9 core-minutes) gave the same table.
 `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core has no DRC error, matches
 its schematic in LVS, and the largest coupling from a bus line to VX in its extraction is 0 fF
 (area 1299 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF PASS; its table, as signoff wrote
@@ -79,7 +78,7 @@ droop and layout.
 | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | ss sample 1 | 1 | 1 | met on the schematic |
 | Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 12.035 | LSB | tt, sigma of 30 samples | 12.035 | 12.035 | met on the schematic |
 | Bits of a stored word read wrong after a 1 ms hold | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic |
-| Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 147.18 | uV | ff temp=70 | 131.4 | 147.18 | met on the schematic |
+| Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 162.23 | uV | ff temp=70 | 141.36 | 162.23 | met on the schematic |
 | Conversion energy less the Gray-bus drive, from the model | at most 0.6 | 0.44758 | nJ | tt | 0.44758 | 0.44758 | met on the schematic |
 | Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 | 0.01488 |  | tt | 0.01488 | 0.01488 | met on the schematic |
 | Model code against the transistor code at the same inputs, worst | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
@@ -94,7 +93,7 @@ droop and layout.
 | Worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.876 | ns | tt | 0.876 | 0.876 | met |
 | Worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.204 | ns | tt | 0.204 | 0.204 | met |
 | Bits of a stored word read wrong after a 4 ms hold | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic (stretch) |
-| Model dynamic range: full swing over read noise | at least 74 | 75.773 | dB | ff | 75.773 | 77.315 | met on the schematic (stretch) |
+| Model dynamic range: full swing over read noise | at least 74 | 75.069 | dB | ff | 75.069 | 76.825 | met on the schematic (stretch) |
 | Ten times full-scale current: the last 32 codes and force store 4095 | at least 4095, at most 4095 | 4095 |  | tt | 4095 | 4095 | met on the schematic |
 | That pixel fires exactly one write pulse, in force | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.833 | LSB | sf | 0.948 | 7.833 | met on the schematic |

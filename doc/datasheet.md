@@ -1,6 +1,6 @@
 # Kaipix datasheet
 
-scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit 92fedd7. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (25 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
+scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit c8a4490. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (25 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
 
 ## Design
 
@@ -15,7 +15,7 @@ Kaipix is a SKY130 hard IP for an infrared digital-pixel readout. A pixel integr
                                               one-shot WRT                          comparator
 ```
 
-C_S sits between INT, its bottom plate, and VX. While AZ holds VX at VREF, the pixel integrates on C_MOS and C_S together. Then AZ opens, AD drives INT with the ramp, and the comparator trips when the ramp passes the integrated voltage, whatever the coupling of C_S to VX. The code is therefore (V_TOP - V_INT)/LSB plus the comparator's offset. Reset leaves INT a pedestal below V_TOP, so a dark pixel reads about code 48, and an over-range pixel writes the last code in the force phase.
+C_S sits between INT, its bottom plate, and VX. While AZ holds VX at VREF, the pixel integrates on C_MOS and C_S together. Then AZ opens, AD drives INT with the ramp, and the comparator trips when the ramp passes the integrated voltage, whatever the coupling of C_S to VX. The code is therefore (V_TOP - V_INT)/LSB plus the comparator's offset. Reset leaves INT a pedestal of 48 codes below V_TOP. A dark pixel reads above it by the comparator's offset and by the charge that the detector's shunt draws through the DI device, which grows with the integration time. An over-range pixel writes the last code in the force phase.
 
 The pixel core (kp_front, kp_sample, kp_comp and kp_mem) is drawn as one Magic cell, kp_pixel, and extracted flat. It covers 1298.77 um2. Its own sign-off run ended PASS. DRC found no violation, LVS found that 96 devices and 28 ports match, and the largest coupling from a Gray bus line to VX in the extraction is 0 fF (at most 0.01 fF). The column, twelve kp_colbit with 1.5 pF of wire a bus line, stays schematic.
 
@@ -91,7 +91,7 @@ Every figure is the sign-off run's. Min and max are taken over the corners or mi
 | `write_code` | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | 1 |  | extracted | met |
 | `fpn` | Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 |  | 12.0354 (sigma of 30 samples) |  | LSB | extracted | met |
 | `retention` | Bits of a stored word read wrong after a 1 ms hold | at most 0 |  |  | 0 (ff) |  | extracted | met |
-| `noise` | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 131.396 (ss, 70 C) | 137.903 (70 C) | 147.179 (ff, 70 C) | uV | schematic | met |
+| `noise` | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 141.361 (ss, 70 C) | 150.167 (70 C) | 162.23 (ff, 70 C) | uV | schematic | met |
 | `energy` | Conversion energy less the Gray-bus drive, from the model | at most 0.6 |  | 0.44758 |  | nJ | model | met |
 | `mean_over_peak` | Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 |  | 0.01488 |  |  | model | met |
 | `model_match` | Model code against the transistor code at the same inputs, worst | at most 2 | 0 (ff) | 1 | 1 | LSB | model | met |
@@ -111,7 +111,7 @@ Every figure is the sign-off run's. Min and max are taken over the corners or mi
 | Row | Quantity | Limit | Min | Typ (tt) | Max | Unit | View | Status |
 |---|---|---|---|---|---|---|---|---|
 | `retention_4ms` | Bits of a stored word read wrong after a 4 ms hold | at most 0 |  |  | 0 (ff) |  | extracted | met |
-| `dynamic_range` | Model dynamic range: full swing over read noise | at least 74 | 75.773 (ff) | 76.655 | 77.315 (ss) | dB | model | met |
+| `dynamic_range` | Model dynamic range: full swing over read noise | at least 74 | 75.069 (ff) | 76.067 | 76.825 (ss) | dB | model | met |
 
 ### The project's own rows
 
