@@ -26,7 +26,9 @@ current, so INT's pole (M3's gm over C_INT) keeps its ratio
 to the crossover (the inverter's gm over MC) at any clamped
 current, none included. Off, MB floats and adds little
 capacitance to INT; its diffusions leak about 2.3 pA at ff 70 C} 240 60 0 0 0.2 0.2 {}
-T {MS: L 2, off (gate at VSS) while INT is above the trip} 240 260 0 0 0.2 0.2 {}
+T {MS: off (CG at VSS) while INT is above the trip. L 2: longer
+leaks less from INT through MB, shorter dips less on an
+over-range step; the loop's margin hardly moves with it} 240 260 0 0 0.2 0.2 {}
 T {clamp follower: lvt, minimum, little charge on CG;
 Vgs = -INT (off) above the trip} 420 -260 0 0 0.2 0.2 {}
 T {C_S: 12.2 x 12.2 um, 264-307 fF; top plate c0 on VX} 560 -110 0 0 0.2 0.2 {}

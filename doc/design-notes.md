@@ -409,14 +409,17 @@ gave the same verdicts.
     when off (front_cv 10.9-12.8 %, commit 8143bf2), but its diffusions leak: the front end draws
     2.8 pA from INT at 0.45 V and 3.3 pA at 1.45 V at ff 70 C, against 0.5 and 0.6 pA before,
     where the shunt draws 150 pA with no photocurrent (front_clamp on the leaves, commits 8143bf2
-    and cc3592a). A pixel that comes down to the clamp with no photocurrent dips once, up to 77 mV
-    below its level, while the switch turns on ahead of M3 (0.29-0.32 V at tt, ff and fs; none at
-    ss and sf; front_clamp, commit 8143bf2). The stability bench breaks the loop at the inverter's
-    output, since the follower and the switch both hang on CG; on the old clamp it gives the
-    margins of the break at M3's gate. Drawn in the room that the smaller MC frees below C_S, the
-    core keeps its size. The generator gives each of MB's fingers its own gate pad, joined in
-    metal1 with the INT drain, and MB's INT via2 stops 0.13 um short of the capacitor layer,
-    which via2 may come no nearer than 0.1 um.
+    and cc3592a). MS's length trades that leakage against the first dip: with MS at L 0.5, 2 and
+    8 the front end draws 2.9, 2.4 and 1.5 pA from INT at 0.45 V at ff 70 C, L 8 deepens the dip at
+    a hundred times full scale by 6 mV, and the least margin at sf moves by under 2 deg (the deck of
+    the clamp alone, not kept, on the working tree of commit 44d0073). A pixel that comes down to
+    the clamp with no photocurrent dips once, up to 77 mV below its level, while the switch turns
+    on ahead of M3 (0.29-0.32 V at tt, ff and fs; none at ss and sf; front_clamp, commit 8143bf2).
+    The stability bench breaks the loop at the inverter's output, since the follower and the switch
+    both hang on CG; on the old clamp it gives the margins of the break at M3's gate. Drawn in the
+    room that the smaller MC frees below C_S, the core keeps its size. The generator gives each of
+    MB's fingers its own gate pad, joined in metal1 with the INT drain, and MB's INT via2 stops 0.13
+    um short of the capacitor layer, which via2 may come no nearer than 0.1 um.
 
 64. **The model held its node in reset at ss and sf once the keep-alive was drawn.** In the
     clean-clone run of commit 11d73cf the model bench gave no value at ss and sf: every model code
