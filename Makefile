@@ -118,7 +118,7 @@ datasheet:
 # Each block's shortest benches at the crossed corners (outside CI): slow and hot, fast and hot at
 # low supply, fast and cold, and passives skewed against the transistors.
 CROSSED_CORNERS := ss_hot,ff_hot_low,ff_cold,ss_rc_low,ff_rc_high
-CROSSED_BENCHES := front_reset front_inj front_clamp comp_window comp_dark mem_rw stability window overrange
+CROSSED_BENCHES := front_reset off_leak sample_ron front_inj front_clamp comp_window comp_dark mem_rw stability window overrange
 .PHONY: crossed
 crossed: netlists seq layout-draw
 	@mkdir -p build

@@ -209,3 +209,8 @@ pixel core.
      - low
      - Planned: the model carries the efficiency against current, and the datasheet states the integration times, currents and detector resistances over which the rows hold.
      - Not built.
+   * - Supply
+     - ff 1.6 V 70 C: off reset and AD switches put 15 nA into INT.
+     - high
+     - AD p half at L 1.3; CMOS reset switch (design notes 65).
+     - Row supply_swing: 1.9 % at ff 70 C, at most 5 % (design notes 65).

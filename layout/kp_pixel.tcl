@@ -147,24 +147,30 @@ proc row {id orient ytop body devs {strap ""}} {
     set xs {}
     set straps {}
     foreach d $devs {
-        lassign $d name model w l x nets owner slot
-        if {$slot eq ""} { set slot $l }
+        lassign $d name model w l x nets owner slot nf
+        if {$nf eq ""} { set nf 1 }
+        if {$slot eq ""} { set slot [expr {$nf * $l + ($nf - 1) * 0.29}] }
         if {$orient eq "top"} {
-            dev $name $model $x $line $w $l top $owner
+            dev $name $model $x $line $w $l top $owner $nf
             set sd [expr {$line + 0.1}]
         } else {
-            dev $name $model $x [expr {$line - $w}] $w $l bottom $owner
+            dev $name $model $x [expr {$line - $w}] $w $l bottom $owner $nf
             set sd [expr {$line - 0.1}]
         }
         lassign $nets na ng nb
         set gs [expr {$orient eq "top" ? "up" : "down"}]
         set ss [expr {$orient eq "top" ? "down" : "up"}]
-        foreach n [list $na $nb] k {a b} {
+        # the diffusions from a to b alternate between the two channel nets
+        set ends {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend ends [expr {$k % 2 ? $nb : $na}] [expr {[pin $name a] + $k * ($l + 0.29)}] [expr {$k == 0 ? "a" : $k == $nf ? "b" : "f$k"}]
+        }
+        foreach {n px k} $ends {
             if {"$name $k" in $::manual} continue
             if {$strap ne "" && $n eq $body} {
-                lappend straps [pin $name $k] $sd
+                lappend straps $px $sd
             } else {
-                lappend pins [list $n [pin $name $k] $sd $ss $id]
+                lappend pins [list $n $px $sd $ss $id]
             }
         }
         lappend pins [list $ng $x [pin $name gy] $gs $id]
@@ -310,11 +316,13 @@ proc seq {x0 gap specs} {
     set out {}
     set x $x0
     foreach s $specs {
-        # slot: a device drawn shorter than the room it keeps, so that the pins after it stay put
-        lassign $s name model w l nets owner slot
-        if {$slot eq ""} { set slot $l }
+        # slot: a device drawn shorter than the room it keeps, so that the pins after it stay put;
+        # nf: fingers side by side, sharing the diffusions between them
+        lassign $s name model w l nets owner slot nf
+        if {$nf eq ""} { set nf 1 }
+        if {$slot eq ""} { set slot [expr {$nf * $l + ($nf - 1) * 0.29}] }
         set x [expr {$x + $slot / 2.0 + 0.29}]
-        lappend out [list $name $model $w $l $x $nets $owner $slot]
+        lappend out [list $name $model $w $l $x $nets $owner $slot $nf]
         set x [expr {$x + $slot / 2.0 + 0.29 + $gap}]
     }
     return $out
@@ -344,13 +352,13 @@ set prowa [seq 1.0 0.4 [list \
     [list MW2P $p 0.42 0.35 {VDD QDB WB}] [list MP1P $p 0.42 0.35 {PK EN VDD}] \
     [list MW3P $p 1 0.35 {WRT WB VDD}] [list MD3P $p 0.42 0.35 {VDD DL2 QDB}] \
     [list MP2P $p 0.42 0.35 {VDD QDB PK}] [list SM4 $p 0.42 0.15 {ADB AD VDD} kp_sample] \
-    [list SM2 pfet_01v8_lvt 2 0.35 {INT ADB RAMP} kp_sample] [list FM4 $p 0.84 1 {CG INT VAB} kp_front] \
-    [list FM2 pfet_01v8_lvt 0.42 0.35 {INT RST_N VRST} kp_front]]]
+    [list SM2 pfet_01v8_lvt 4 1.3 {INT ADB RAMP} kp_sample {} 3]]]
 set prowb [seq 1.0 0.4 [list \
     [list ML1 $p 0.84 0.35 {VDD SET LA}] [list ML2 $p 0.84 0.35 {LA FORCE LB}] \
     [list ML3 $p 0.84 0.35 {LB Q QB}] [list ML7 $p 0.84 0.35 {VDD RLAT LC}] \
     [list ML8 $p 0.84 0.35 {LC QB Q}] [list MD1P $p 0.42 1 {VDD Q DL1}] \
-    [list MD2P $p 0.42 3.3 {VDD DL1 DL2} {} 4] [list MO1P $p 0.42 0.35 {ON PK VDD}]]]
+    [list MD2P $p 0.42 3.3 {VDD DL1 DL2} {} 4] [list MO1P $p 0.42 0.35 {ON PK VDD}] \
+    [list FM4 $p 0.84 1 {CG INT VAB} kp_front 2]]]
 set nrowa [seq 1.0 0.4 [list \
     [list M7 nfet_01v8_lvt 2 0.5 {N7 S1 S2}] [list M9N $n 0.42 0.5 {SET S2 VSS}] \
     [list MK1 $n 0.42 0.15 {VSS PK S1}] [list ML5 $n 0.42 0.35 {VSS FORCE QB}] \
@@ -361,7 +369,7 @@ set nrowa [seq 1.0 0.4 [list \
     [list MW2N $n 0.42 0.35 {WN QDB VSS}] [list FM5 $n 0.42 1 {VSS INT CG} kp_front] \
     [list SM3 $n 0.42 0.15 {VSS AD ADB} kp_sample] \
     [list FM3 nfet_01v8_lvt 0.42 0.15 {VDD CG INT} kp_front] [list FM1 $n 2 1 {DET VBDI INT} kp_front] \
-    [list SM1 nfet_01v8_lvt 1 0.15 {RAMP AD INT} kp_sample]]]
+    [list SM1 nfet_01v8_lvt 2 0.15 {RAMP AD INT} kp_sample]]]
 set nrowb [seq 1.0 0.4 [list \
     [list MD1N $n 0.42 6.5 {VSS Q DL1} {} 8] [list MO1N $n 0.42 0.35 {VSS PK ON}] \
     [list MCD1 $n 3 3 {VSS DL1 VSS}] [list MD2N $n 0.42 1 {DL2 DL1 VSS}] \
@@ -374,11 +382,11 @@ stack 0 [list \
     [list row RM4 flip VSS $mirror4] \
     {chan chC {{D2 AZ} {VREF} {NT} {VX}} wide} \
     [list row RP top NT $pair] \
-    {chan chD {{NT} {S2 D2 WRT INT} {SET S1 VAB} {N8 NS PK ADB CG VRST} {WB QDB RAMP}}} \
+    {chan chD {{NT} {S2 D2 WRT INT} {SET S1} {N8 NS PK ADB CG} {WB QDB RAMP}}} \
     [list row RPA flip VDD $prowa strap] \
-    {chan chE {{VBC QB ON EN} {RLAT QDB AD} {S2 S1 Q DL1 WB DL2 ADB INT} {SET FORCE PK RST_N} {VX}}} \
+    {chan chE {{VBC QB ON EN} {RLAT QDB AD} {S2 S1 Q DL1 WB DL2 ADB} {SET FORCE PK} {VX INT}}} \
     [list row RPB top VDD $prowb strap] \
-    {chan chF {{N7 DL2 CG INT} {LA LB LC Q WRT} {S2 QB ON WN ADB RAMP} {SET S1 DL1 WB DET}}} \
+    {chan chF {{N7 DL2 CG INT} {LA LB LC Q WRT} {S2 QB ON WN ADB RAMP} {SET S1 DL1 WB VAB DET}}} \
     [list row RNA flip VSS $nrowa strap] \
     {chan chG {{FORCE QB ON WB INT} {RLAT QDB CG VBDI} {S2 Q AD} {S1 PK DL2} {SET DL1 EN}}} \
     [list row RNB top VSS $nrowb strap] \
@@ -428,6 +436,13 @@ mcon 4.53 $tap_nb
 set tap_pa [expr {[dict get $R(RPA) line] + 0.495}]
 set tap_pb [expr {[dict get $R(RPB) line] - 0.495}]
 vw m1 [expr {[dict get $R(RPA) x1] + 0.2}] $tap_pa $tap_pb 0.29
+# the upper p row's tap drawn on past the row's end, where VDD drops to it from the reset's well
+set ax2 [dict get $R(RPA) x2]
+r nwell [expr {$ax2 - 0.5}] [expr {$tap_pa - 0.43}] 25.5 [expr {$tap_pa + 0.47}]
+r nsubdiff [expr {$ax2 - 0.5}] [expr {$tap_pa - 0.145}] 25.3 [expr {$tap_pa + 0.145}]
+r nsubdiffcont [expr {$ax2 - 0.3}] [expr {$tap_pa - 0.085}] 25.18 [expr {$tap_pa + 0.085}]
+r li [expr {$ax2 - 0.4}] [expr {$tap_pa - 0.085}] 25.26 [expr {$tap_pa + 0.085}]
+mcon 25.0 $tap_pa
 set drain [pin FM3 a]
 set start [dict get $R(RPB) x2]
 r nwell [expr {$start - 0.5}] [expr {$tap_pb - 0.43}] [expr {$drain + 0.6}] [expr {$tap_pb + 0.43}]
@@ -499,6 +514,76 @@ set kq [expr {[pin FMB base] - 0.3}]
 foreach x [list [pin FMB a] [pin FMB b]] { vw m1 $x [expr {[pin FMB base] + 0.1}] $kq 0.23 }
 hw m1 $kq [expr {[pin FMS b] - 0.115}] [expr {[pin FMB b] + 0.115}] 0.23
 
+# the reset switch and its inverter under C_S's lower edge, between C_MOS's VSS line above and
+# CG's capacitor's VSS line below; none of their nets moves while INT floats, and metal3 is the
+# plate above them, so they reach it by the INT column. The p devices sit in a VDD well that keeps
+# 1.27 um from C_MOS's VSS well, with its tap at the well's right end; all gate pads below their
+# diffusions but the n half's, which takes RST from above. The reset's p half is two devices,
+# VRST diffusions facing, short enough for the well
+set rb -11.74
+dev FM2A pfet_01v8 27.5 $rb 0.63 0.15 bottom
+dev FM2B pfet_01v8 28.5 $rb 0.63 0.15 bottom
+dev FM7 pfet_01v8 29.8 $rb 0.42 0.35 bottom
+dev FM8 nfet_01v8 31.9 $rb 0.42 0.35 bottom
+dev FM9 nfet_01v8_lvt 33.3 $rb 0.42 0.15 top
+set rm [expr {$rb + 0.21}]
+set tx 30.7
+r nwell 26.95 -12.35 31.05 -10.3
+r nsubdiff [expr {$tx - 0.145}] $rb [expr {$tx + 0.145}] [pin FM2A top]
+r nsubdiffcont [expr {$tx - 0.085}] [expr {$rb + 0.12}] [expr {$tx + 0.085}] [expr {[pin FM2A top] - 0.12}]
+r li [expr {$tx - 0.125}] [expr {$rb + 0.04}] [expr {$tx + 0.125}] [expr {[pin FM2A top] - 0.04}]
+hw li $rm [pin FM7 b] $tx 0.17
+# RST_N: the four gates below the diffusions
+hw m1 -12.04 [pin FM2A x] [pin FM8 x] 0.26
+# RST: the inverter's drains and the n half's gate above it, in metal2
+set rgy [expr {[pin FM9 gy] + 0.05}]
+foreach x [list [pin FM7 a] [pin FM8 a]] {
+    via1 $x $rm
+    vw m2 $x $rm $rgy 0.26
+}
+via1h [pin FM9 x] $rgy
+hw m2 $rgy [pin FM7 a] [pin FM9 x] 0.26
+# INT: the p half's INT diffusions joined above them and out in metal1 to a via; the n half's
+# jogs out to the right; metal2 runs down from each to INT's track under the plate's edge
+set jl [expr {[pin FM2A a] - 0.4}]
+set jr [expr {[pin FM9 b] + 0.48}]
+set ib [expr {[pin FM2A top] + 0.31}]
+vw m1 [pin FM2A a] [expr {[pin FM2A top] - 0.1}] $ib 0.23
+vw m1 [pin FM2B b] [expr {[pin FM2A top] - 0.1}] $ib 0.23
+hw m1 $ib $jl [pin FM2B b] 0.23
+hw m1 $rm [pin FM9 b] $jr 0.23
+set inty -13.115
+via1 $jl $ib
+vw m2 $jl $ib $inty 0.26
+via1 $jr $rm
+vw m2 $jr $rm $inty 0.26
+hw m2 $inty [expr {26.2 - $shift}] $jr 0.26
+# VRST: the three VRST diffusions joined in metal2 under the devices
+set vry -12.3
+foreach x [list [pin FM2A b] [pin FM2B a] [pin FM9 a]] {
+    via1 $x $rm
+    vw m2 $x $rm $vry 0.26
+}
+hw m2 $vry [pin FM2A b] [pin FM9 a] 0.26
+# VSS: the n devices' source and a substrate tap up to C_MOS's VSS line
+vw m1 [pin FM8 b] [expr {$rb + 0.3}] $cm_vss 0.23
+set st -10.0
+r psubdiff 32.55 [expr {$st - 0.145}] 33.85 [expr {$st + 0.145}]
+r psubdiffcont 32.67 [expr {$st - 0.085}] 33.73 [expr {$st + 0.085}]
+r li 32.59 [expr {$st - 0.085}] 33.81 [expr {$st + 0.085}]
+mcon 32.75 $st
+vw m1 32.75 $st $cm_vss 0.23
+# VDD: the well's tap up and over in metal2 to a metal1 drop onto the upper p row's tap, drawn on
+# past that row's end
+set vdx 25.0
+set vdy -10.35
+mcon $tx [expr {$rb + 0.4}]
+vw m1 $tx [expr {$rb + 0.4}] $vdy 0.23
+via1 $tx $vdy
+hw m2 $vdy $vdx $tx 0.26
+via1 $vdx $vdy
+vw m1 $vdx $vdy $tap_pa 0.23
+
 # kp_pixel: comparator rows on the left; C_S over C_MOS, CG's capacitor and the memory on the right
 load kp_pixel -silent
 place kp_comp xcomp 0 0
@@ -564,6 +649,7 @@ lab WRT m2 [expr {$wx + 0.8}] $wtop
 set mvss [expr {$mx - 1.2}]
 mcon [expr {[dict get $R(RNB) x2] - 0.2}] $tap_nb
 hw m1 $tap_nb [expr {[dict get $R(RNB) x2] - 0.2}] $mvss 0.29
+vw m1 $mvss $tap_nb [expr {$my - 0.9}] 0.3
 port VSS m1 [expr {$mvss - 0.7}] $tap_nb
 
 # ports on the left: VDD on the p rows' tie, tracks run out to the edge
@@ -573,11 +659,15 @@ foreach {n ch} {VREF chC VBC chE RLAT chE FORCE chG} {
     hw m2 $y 0.2 $x1 0.26
     port $n m2 0.35 $y
 }
-foreach {n ch} {VRST chD VAB chD RAMP chD AZ chC RST_N chE AD chE DET chF VBDI chG} {
+foreach {n ch} {RAMP chD AZ chC AD chE DET chF VBDI chG} {
     lassign [ctrack $n $ch] x1 y x2
     hw m2 $y $x2 [expr {25.5 - $shift}] 0.26
     port $n m2 [expr {25.35 - $shift}] $y
 }
+lassign [ctrack VAB chF] x1 y x2
+port VAB m2 $x1 $y
+port VRST m2 30.5 -12.3
+port RST_N m1 29.0 -12.04
 lassign [ctrack EN chE] x1 y x2
 hw m2 $y $x2 [expr {25.1 - $shift}] 0.26
 port EN m2 [expr {25.0 - $shift}] $y

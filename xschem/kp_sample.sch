@@ -5,9 +5,14 @@ V {}
 S {}
 E {}
 T {AD, n half: lvt; with a standard pair R_on reaches
-140 kOhm at 0.9 V at 1.6 V; lvt keeps it <= 11 kOhm} 40 180 0 0 0.2 0.2 {}
-T {AD, p half: lvt, carries 0.8-1.5 V; off while
-integrating with Vsg = V_TOP - VDD <= -0.15 V} 440 180 0 0 0.2 0.2 {}
+140 kOhm at 0.9 V at 1.6 V. W 2 carries the pair's
+crossover at 0.85-0.95 V} 40 180 0 0 0.2 0.2 {}
+T {AD, p half: lvt, carries 0.8-1.5 V. While integrating its gate
+is only 0.15 V above RAMP at 1.6 V: at L 0.35 it leaked 10 nA into
+INT at ff 70 C; at L 1.3 (higher threshold, less DIBL) 56 pA at
+INT 0.45 V and 35 pA at 1.37 V (off_leak, ff 1.6 V 70 C). Three
+4 um fingers: narrower lvt fingers leak more a micron. R_on over
+0.4-1.5 V at most 11.4 kOhm, at ss (sample_ron, five corners)} 440 320 0 0 0.2 0.2 {}
 T {local inverter, minimum} -200 -250 0 0 0.2 0.2 {}
 T {AZ: nfet only, no p+ on VX; regular Vt at L 0.15
 conducts least with VX below ground (longer L lowers
@@ -41,9 +46,9 @@ N 20 -110 340 -110 {lab=ADB}
 C {lab_wire.sym} 160 -110 0 0 {name=l4 lab=ADB}
 N 340 -110 340 100 {lab=ADB}
 N 340 100 380 100 {lab=ADB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 100 0 1 {name=l5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=1.3 W=12 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 100 0 1 {name=l6 lab=VDD}
 N -400 40 220 40 {lab=RAMP}
 N 220 40 220 70 {lab=RAMP}

@@ -26,8 +26,8 @@ pixel row. Its schematic level is netlist/kp_pixel.spice. Only the noise deck, w
 VX directly, runs on the leaves' schematics, in the noise row and inside the model bench. The column is twelve kp_colbit with 1.5 pF a bus line
 (netlist/kp_column.spice) and stays schematic. Each leaf is an xschem schematic in xschem/, exported
 to netlist/ by `make netlists`. Benches are plain ngspice decks in benches/, with command benches
-for frame, linearity and mc_write (benches/frames.py), stability (benches/stability.py) and the
-model (benches/model.py). Runs that read no word leave the column out (design notes, note 57).
+for frame, linearity and mc_write (benches/frames.py), stability (benches/stability.py), the
+integration at 1.6 V against 1.98 V (benches/supply.py) and the model (benches/model.py). Runs that read no word leave the column out (design notes, note 57).
 The decks take kp_seq's sequence from Icarus through d_source, and kp_seq's capture of the column
 word is replayed after each run (doc/design-notes.md, note 41). doc/design-notes.md keeps each design
 failure and its fix, and doc/design_review.rst answers each review finding.

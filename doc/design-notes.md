@@ -23,7 +23,7 @@ by `make unit BENCH=name CORNER=corner`.
    stable from 25 nA to 2 uA (front_chain).
 4. **A standard-Vt AD gate made the error depend on the signal.** It reached 140 kOhm at 0.9 V at ss:
    0.47 mV (2 LSB) of lag that varies with the level. Fix: an lvt pair, at most 10.5 kOhm over
-   0.4-1.5 V at every corner.
+   0.4-1.5 V at every corner. Note 65 lengthened the p half and widened both halves.
 5. **ngspice's default gmin leaked the floating VX.** 1e-12 S on each junction drew about 1.5 pA
    from VX: a 16 LSB crossing error at tt that grew with crossing time. Fix: gmin = 1e-15 for every
    bench (signoff/kaipix.toml, [spice] options).
@@ -33,7 +33,8 @@ by `make unit BENCH=name CORNER=corner`.
    threshold of 0.9-1.0 V: after the 2 us reset INT was 10-71 mV short of VRST (tt to sf), so the
    five inputs came out compressed and uneven (first linearity run, tt). Fix: pfet_01v8_lvt W 0.42 /
    L 0.35; INT settles within 6 uV of 0.95 V at every corner (benches/unit/front_reset.sp, five
-   corners). Off, its gate sits at VDD, above its source, so the lvt device adds no leakage.
+   corners). Note 65 replaced it: off at 1.6 V its gate sat only 0.16 V above VRST, and the lvt
+   device leaked nanoamperes into INT at ff 70 C.
 
 ## Comparator (kp_comp)
 
@@ -255,9 +256,10 @@ res and cap low) and ff_rc_high (ff 1.98 V 70 C, res and cap high). The table is
 unit decks the schematic leaves. No block stopped working and no row was missed. The clamp's first
 dip at a hundred times full scale goes below 0 V at ff_cold and ss_rc_low (note 39), and its
 least margin at these corners is 73.1 deg (ff_rc_high, clamped with no photocurrent); the 55.9 deg
-at ss_hot is the column's loop reading a 1. At ss_hot and ff_hot_low the reset device leaks into
-INT (open problems). Earlier runs, at commits 37556fc, fa67468 and 060adb5, before the keep-alive,
-gave the same verdicts.
+at ss_hot is the column's loop reading a 1. At ff_hot_low the reset and AD switches of that
+commit leaked into INT; note 65 mends them, after which these crossed corners were not run again.
+Earlier runs, at commits 37556fc, fa67468 and 060adb5, before the keep-alive, gave the same
+verdicts.
 
 | block | figure | ss_hot | ff_hot_low | ff_cold | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
@@ -433,6 +435,51 @@ gave the same verdicts.
     ss and sf then gave model_match 1 LSB and the transistor codes 337-3801 against the model's
     337-3800 (signoff sim at ss and sf, commit 11d73cf with this note's fix).
 
+## Off switches at the lowest supply
+
+65. **At 1.6 V the reset switch and the AD switch's p half stayed partly on.** Both were lvt
+    pfets, L 0.35, held off by a gate at VDD with their sources near V_TOP (VRST and RAMP), so at
+    1.6 V the off gate stood only 0.15-0.16 V above the source. At ff 70 C they put 5.0 nA and 10.4
+    nA into INT held at 0.45 V, and 0.8 and 2.0 nA at 1.37 V (off_leak at ff 1.6 V 70 C on the
+    leaves of commit 493e92d). The supply bench (benches/supply.py) integrates 1 to 15.6 nA for 50
+    us on the extracted core at 1.6 V and at 1.98 V and compares the swings, each less its dark
+    pixel's: at commit 493e92d the swing at 1.6 V was 0.32 of that at 1.98 V at 1 nA and 0.57 at
+    full scale at ff 70 C (68.3 % off), and 8.4 % off at tt 70 C; the row supply_swing allows 5 %,
+    the spread that the specification allows the converter's gain between corners. The crossed
+    corner ff_hot_low had found the reset device's 5.0 nA (commit 8143bf2) and set the corner aside.
+    Cause: at L 0.35 the lvt pfet's threshold is low and falls further with the drain's voltage, and
+    at 1.6 V no gate level above VDD is at hand. Fix, on the leaves and the drawn core:
+    - the AD switch's p half is lvt at L 1.3, W 12 in three 4 um fingers: 56 pA into INT at 0.45 V
+      and 35 pA at 1.37 V at ff 1.6 V 70 C (off_leak); its n half is W 2 (was 1). R_on over 0.4-1.5
+      V is at most 11.4 kOhm, at ss, against 12.5 kOhm before (sample_ron at the five corners, and
+      a copy of the deck on the leaves of commit 493e92d);
+    - the reset is a CMOS switch: a standard-Vt p half, W 1.26 in two fingers, L 0.15, and an lvt
+      n half, W 0.42, L 0.15, whose gate RST a local inverter (L 0.35) makes from RST_N. The p half
+      puts 89 pA into INT at 0.45 V and 3 pA at 1.37 V (off_leak). It carries VRST near V_TOP and
+      0.95 V, the n half 0.5-0.95 V; at every corner the reset settles within 1 uV of V_TOP less
+      the pedestal from 0.3 V, within 4.4 uV of 0.95 V and within 1.1 uV of 0.65 V, where the lvt
+      device had left 0.65 V 1.2-13.9 mV short at ss and sf (front_reset, five corners, against a
+      copy of the deck on the leaves of commit 493e92d);
+    - drawn: the AD switch's p half ends the upper p row, which grows 2 um taller; the clamp's
+      inverter p device moves to the lower p row; the reset switch and its inverter sit under C_S's
+      lower edge, between C_MOS's VSS line and CG's capacitor, in a VDD well that keeps 1.27 um
+      from C_MOS's VSS well, tied to INT by the INT column's track and to VDD by a drop onto the
+      upper p row's tap. The core is 37.7 x 36.35 um (1370.4 um2, was 1298.8; signoff run
+      signoff/kp_pixel.toml, DRC and LVS clean).
+    On the extracted core the supply row's worst is now 1.90 % (ff 70 C) and at most 0.38 %
+    elsewhere (signoff sim at tt, ss and ff, 0 and 70 C, on the working tree of commit 493e92d
+    with this note's fix); the skewed fs corner at 1.6 V and 70 C, which the specification does not
+    name, gives 7.6 %. Attempts, on the leaves, before these: (1) the AD p half at L 1, W 10 in five
+    2 um fingers, 4.5 % at ff 70 C: in this kit's model a narrow lvt finger leaks more a micron
+    than a wide one (W 10, L 1 leaks 199 pA at 0.45 V in five fingers and 62 pA in two); (2) the
+    reset's p half alone, as a standard pfet or as an lvt pfet at L 0.5-1.5: the first leaves INT
+    160-230 mV short of 0.65 V at ss and sf after the reset's 2 us, and the lvt one that reaches it
+    (L 0.5, W 4) leaks 0.38 nA at 0.45 V at ff 70 C (these device figures from scratch decks of the
+    devices alone, not kept); (3) the reset's p half at W 0.42: 0.95 V settled within 13.6 uV at
+    ss against 3.8 uV before (front_reset), hence W 1.26. A short n row for the reset's n half
+    and inverter beside the lower p row, planned on paper first, left no free track in the channel
+    below for VRST and RST, so they moved under C_S.
+
 ## Open problems
 
 - The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
@@ -443,10 +490,9 @@ gave the same verdicts.
   corners), through the write device's overlap: harmless against the read's threshold.
 - The clamp's first dip reaches 0.003 V at ten times full scale and -0.12 V at a hundred times at
   ff_cold before INT settles (notes 39 and 63, crossed corners).
-- At ff, 1.6 V and 70 C the reset device leaks 5.0 nA into INT held at 0.45 V: its gate, RST_N at
-  VDD, sits only 0.16 V above its source, VRST (front_clamp at ff_hot_low, commit 8143bf2, and a
-  check deck in that run's folder, where a gate 0.4 V higher leaves 2.5 pA). At ss, 1.6 V and 70 C
-  it is 3.9 pA. Neither is a corner of the specification.
+- At 1.6 V and 70 C the off reset and AD switches still put a little into INT: at ff the swing
+  at 1.6 V is 1.9 % short of that at 1.98 V at 1 nA (row supply_swing, at most 5 %), and at the
+  skewed fs corner, which the specification does not name at 1.6 V, 7.6 % (note 65).
 - Conversion energy is about 1.0 nJ at ff and fs against 0.45 nJ at tt (the model bench at each
   corner, working tree on commit 05f5d79); the energy row is judged at tt only. The pixel's own
   share in convert (energy_pixel_convert_nj) is 0.45 and 0.53 nJ there against 0.20 nJ at tt; the
