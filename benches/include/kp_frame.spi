@@ -1,4 +1,4 @@
-.param tmax = 100n            $ longest step: half a code
+.param tmax = 50n             $ longest step: a quarter code (design notes 66)
 .param t0 = 300n              $ the first clock edge: start is seen there
 .param tconv = 't0 + (20 + n_int)*tclk'   $ reset 10 + integrate n_int + sample 2 + pedestal 8
 .param tforce = 'tconv + n_conv*tclk'

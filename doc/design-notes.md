@@ -480,6 +480,16 @@ verdicts.
     and inverter beside the lower p row, planned on paper first, left no free track in the channel
     below for VRST and RST, so they moved under C_S.
 
+66. **A latch flipped in one 51 ns step at ss.** With note 65's core, the model bench's match
+    run at ss wrote two pulses for its 8.8 nA input, 47 ns apart: 1.5 mV before the crossing
+    ngspice took a 51 ns step at whose end WRT stood at 1.36 V, and 6 ns later it was back at 0 V;
+    the real pulse came 46 ns after that (signoff sim model at ss on the working tree of commit
+    493e92d with note 65's fix; model_match 40 LSB, one miss). The same deck fired once with no
+    step longer than 50 ns, with trtol 1, or with reltol 2e-4. Fix: no step longer than 50 ns, a
+    quarter code, in every frame bench (tmax in kp_frame.spi, 100 ns before); the dark deck at tt
+    ran 7 % longer (112.4 s against 104.7 s, four decks side by side on 8 cores), and the decks
+    with trtol 1 and reltol 2e-4 were still running when it had finished.
+
 ## Open problems
 
 - The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
