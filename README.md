@@ -21,7 +21,7 @@ kept beside the project ("Kaipix specification", "Kaipix architecture", "Kaipix 
 ```
 
 The pixel core is kp_front, kp_sample, kp_comp and kp_mem, drawn as one Magic cell, kp_pixel
-(layout/kp_pixel.tcl, `make layout`, 37.7 x 34.5 um), which is extracted flat and simulated in every
+(layout/kp_pixel.tcl, `make layout`, 37.7 x 36.35 um), which is extracted flat and simulated in every
 pixel row. Its schematic level is netlist/kp_pixel.spice. Only the noise deck, which drives INT and
 VX directly, runs on the leaves' schematics, in the noise row and inside the model bench. The column is twelve kp_colbit with 1.5 pF a bus line
 (netlist/kp_column.spice) and stays schematic. Each leaf is an xschem schematic in xschem/, exported
@@ -46,16 +46,15 @@ standard-cell view is at 1.95 V and -40 C, 30 mV below the IP's top supply.
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit 8768e0f, 2026-12-21, 8 cores, CI=true, no HOME,
-which exited 0: `make test` and then `make datasheet` took 29.6 minutes and 130.8 core-minutes,
+From one `.ci/run` on a clean clone of commit b56ccb7, 2026-12-21, 8 cores, CI=true, no HOME,
+which exited 0: `make test` and then `make datasheet` took 39.1 minutes and 167.5 core-minutes,
 against the project's CI budget of 30 minutes and 150 core-minutes (signoff/pending, ci_time).
-The run of commit c8a4490 (30.4 minutes, 130.7 core-minutes) gave the same table.
 `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core has no DRC error, matches
 its schematic in LVS, and the largest coupling from a bus line to VX in its extraction is 0 fF
-(area 1299 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF PASS; its table, as signoff wrote
-it (spec/table.md), follows. Every pixel row ran on the extracted core beside the column's
-schematic, which is why signoff's status reads "on the schematic"; the noise row alone ran on the
-leaves' schematics. The model rows come from the real-number model, with parameters from the
+(area 1370 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF PASS; its table, as signoff wrote
+it (spec/table.md), follows. Every pixel row ran on the extracted core, most of them beside the
+column's schematic, which is why their status reads "on the schematic" (the window and supply
+benches leave the column out); the noise row alone ran on the leaves' schematics. The model rows come from the real-number model, with parameters from the
 extracted core and the column's schematic at each corner, and the logic and flow rows from kp_seq
 in Icarus and in the stock flow. The stability row holds the INT clamp from no photocurrent to a
 hundred times full scale, and the column's bus clamp reading a 0 and a 1. doc/datasheet.md,
@@ -66,28 +65,28 @@ droop and layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.452 | LSB | tt | 0.0378 | 0.452 | met on the schematic |
-| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 6.71 | LSB | sf | 0.515 | 6.71 | met on the schematic |
-| Gain at tt, codes per LSB of input | at least 0 | 1.0025 |  | tt | 1.0025 | 1.0025 | met on the schematic |
-| Gain at ss, codes per LSB of input | at least 0 | 1.0016 |  | ss | 1.0016 | 1.0016 | met on the schematic |
-| Gain at ff, codes per LSB of input | at least 0 | 0.99238 |  | ff | 0.99238 | 0.99238 | met on the schematic |
-| Gain at sf, codes per LSB of input | at least 0 | 1.0047 |  | sf | 1.0047 | 1.0047 | met on the schematic |
-| Gain at fs, codes per LSB of input | at least 0 | 1.0016 |  | fs | 1.0016 | 1.0016 | met on the schematic |
-| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.07046 |  | ss | 0.05336 | 0.07046 | met |
-| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001851 |  | fs | 4.45e-06 | 0.0001851 | met |
+| Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.5388 | LSB | ff | 0.0469 | 0.5388 | met on the schematic |
+| Offset before correction: fit at the window centre less the ideal code | at least -40, at most 40 | 7.035 | LSB | sf | 0.241 | 7.035 | met on the schematic |
+| Gain at tt, codes per LSB of input | at least 0 | 0.99338 |  | tt | 0.99338 | 0.99338 | met on the schematic |
+| Gain at ss, codes per LSB of input | at least 0 | 1.0039 |  | ss | 1.0039 | 1.0039 | met on the schematic |
+| Gain at ff, codes per LSB of input | at least 0 | 1.0014 |  | ff | 1.0014 | 1.0014 | met on the schematic |
+| Gain at sf, codes per LSB of input | at least 0 | 0.99539 |  | sf | 0.99539 | 0.99539 | met on the schematic |
+| Gain at fs, codes per LSB of input | at least 0 | 1.0057 |  | fs | 1.0057 | 1.0057 | met on the schematic |
+| Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.06415 |  | ff | 0.05561 | 0.06415 | met |
+| Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 0.0001916 |  | fs | 5.494e-06 | 0.0001916 | met |
 | Share of 30 mismatch samples that fire exactly one write pulse (29 of 30 needed) | at least 0.966 | 1 |  | ss, mean of 30 samples | 1 | 1 | met on the schematic |
 | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | ss sample 1 | 1 | 1 | met on the schematic |
-| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 12.035 | LSB | tt, sigma of 30 samples | 12.035 | 12.035 | met on the schematic |
+| Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 | 9.1707 | LSB | tt, sigma of 30 samples | 9.1707 | 9.1707 | met on the schematic |
 | Bits of a stored word read wrong after a 1 ms hold | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic |
 | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 162.23 | uV | ff temp=70 | 141.36 | 162.23 | met on the schematic |
-| Conversion energy less the Gray-bus drive, from the model | at most 0.6 | 0.44758 | nJ | tt | 0.44758 | 0.44758 | met on the schematic |
-| Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 | 0.01488 |  | tt | 0.01488 | 0.01488 | met on the schematic |
-| Model code against the transistor code at the same inputs, worst | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 3.31 | LSB | tt | 3.31 | 3.31 | met on the schematic |
+| Conversion energy less the Gray-bus drive, from the model | at most 0.6 | 0.4498 | nJ | tt | 0.4498 | 0.4498 | met on the schematic |
+| Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 | 0.01483 |  | tt | 0.01483 | 0.01483 | met on the schematic |
+| Model code against the transistor code at the same inputs, worst | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Whole ramp at typical: word read through the column and sequencer less the ideal code | at least -40, at most 40 | 3.61 | LSB | tt | 3.61 | 3.61 | met on the schematic |
 | 1 where exactly one write pulse fired and the word read equals the bus at its edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 6.99 | LSB | sf | 0.83 | 6.99 | met on the schematic |
+| Whole chain over a ramp window at every corner: word read less the ideal code | at least -40, at most 40 | 7.37 | LSB | sf | 0.83 | 7.37 | met on the schematic |
 | 1 where each frame's word, Gray 101010101010 and 010101010101, reads back as written | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 68.728 | deg | sf | 68.728 | 81.823 | met on the schematic |
+| Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 68.638 | deg | sf | 68.638 | 81.772 | met on the schematic |
 | Checks failed by the sequencer's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown (X or Z) after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -97,13 +96,14 @@ droop and layout.
 | Model dynamic range: full swing over read noise | at least 74 | 75.069 | dB | ff | 75.069 | 76.825 | met on the schematic (stretch) |
 | Ten times full-scale current: the last 32 codes and force store 4095 | at least 4095, at most 4095 | 4095 |  | tt | 4095 | 4095 | met on the schematic |
 | That pixel fires exactly one write pulse, in force | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.833 | LSB | sf | 0.948 | 7.833 | met on the schematic |
+| A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | at least -40, at most 40 | 7.232 | LSB | sf | 1.259 | 7.232 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert, and the word read equals the bus at WRT's fall | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each of the five linearity inputs fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Each FPN sample fires exactly one write pulse, in convert, so its code is its crossing's | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | The window's pixel fires exactly one write pulse, in convert | at least 1 | 1 |  | tt | 1 | 1 | met |
-| A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | at least -40, at most 40 | 7.21 | LSB | sf | 0.62 | 7.21 | met on the schematic |
+| A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | at least -40, at most 40 | 7.63 | LSB | sf | 0.9 | 7.63 | met on the schematic |
 | That pixel fires exactly one write pulse, in convert (not at RLAT's fall) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Integrated swing at 1.6 V against 1.98 V, 1 to 15.6 nA, dark subtracted: worst difference | at most 5 | 1.895 | % | ff temp=70 | 0.134 | 1.895 | met |
 
 The drawn core's own configuration (signoff/kp_pixel.toml) in the same run:
 

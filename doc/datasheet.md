@@ -1,6 +1,6 @@
 # Kaipix datasheet
 
-scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit 8768e0f. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (25 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
+scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit b56ccb7. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (26 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
 
 ## Design
 
@@ -17,7 +17,7 @@ Kaipix is a SKY130 hard IP for an infrared digital-pixel readout. A pixel integr
 
 C_S sits between INT, its bottom plate, and VX. While AZ holds VX at VREF, the pixel integrates on C_MOS and C_S together. Then AZ opens, AD drives INT with the ramp, and the comparator trips when the ramp passes the integrated voltage, whatever the coupling of C_S to VX. The code is therefore (V_TOP - V_INT)/LSB plus the comparator's offset. Reset leaves INT a pedestal of 48 codes below V_TOP. A dark pixel reads above it by the comparator's offset and by the charge that the detector's shunt draws through the DI device, which grows with the integration time. An over-range pixel writes the last code in the force phase.
 
-The pixel core (kp_front, kp_sample, kp_comp and kp_mem) is drawn as one Magic cell, kp_pixel, and extracted flat. It covers 1298.77 um2. Its own sign-off run ended PASS. DRC found no violation, LVS found that 96 devices and 28 ports match, and the largest coupling from a Gray bus line to VX in the extraction is 0 fF (at most 0.01 fF). The column, twelve kp_colbit with 1.5 pF of wire a bus line, stays schematic.
+The pixel core (kp_front, kp_sample, kp_comp and kp_mem) is drawn as one Magic cell, kp_pixel, and extracted flat. It covers 1370.39 um2. Its own sign-off run ended PASS. DRC found no violation, LVS found that 99 devices and 28 ports match, and the largest coupling from a Gray bus line to VX in the extraction is 0 fF (at most 0.01 fF). The column, twelve kp_colbit with 1.5 pF of wire a bus line, stays schematic.
 
 ## Pins
 
@@ -74,32 +74,32 @@ Every figure is the sign-off run's. Min and max are taken over the corners or mi
 
 | Row | Quantity | Limit | Min | Typ (tt) | Max | Unit | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| `lin_inl` | Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.0378 (fs) | 0.452 | 0.452 (tt) | LSB | extracted | met |
-| `lin_offset` | Offset before correction: fit at the window centre less the ideal code | -40 to 40 | 0.515 (ff) | 3.295 | 6.71 (sf) | LSB | extracted | met |
-| `gain_tt` | Gain at tt, codes per LSB of input | at least 0 |  | 1.00245 |  |  | extracted | met |
-| `gain_ss` | Gain at ss, codes per LSB of input | at least 0 | 1.00163 (ss) |  |  |  | extracted | met |
-| `gain_ff` | Gain at ff, codes per LSB of input | at least 0 | 0.99238 (ff) |  |  |  | extracted | met |
-| `gain_sf` | Gain at sf, codes per LSB of input | at least 0 | 1.00472 (sf) |  |  |  | extracted | met |
-| `gain_fs` | Gain at fs, codes per LSB of input | at least 0 | 1.00157 (fs) |  |  |  | extracted | met |
-| `gain_ss_vs_tt` | gain_ss / gain_tt | 0.95 to 1.05 |  |  | 0.999182 (ss) |  | extracted | met |
-| `gain_ff_vs_tt` | gain_ff / gain_tt | 0.95 to 1.05 |  |  | 0.989955 (ff) |  | extracted | met |
-| `gain_sf_vs_tt` | gain_sf / gain_tt | 0.95 to 1.05 |  |  | 1.00226 (sf) |  | extracted | met |
-| `gain_fs_vs_tt` | gain_fs / gain_tt | 0.95 to 1.05 |  |  | 0.999122 (fs) |  | extracted | met |
-| `current_before` | Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.05336 (sf) | 0.06368 | 0.07046 (ss) |  | extracted | met |
-| `current_after` | Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 4.45e-06 (tt) | 4.45e-06 | 0.0001851 (fs) |  | extracted | met |
+| `lin_inl` | Codes at five inputs off the corner's straight-line fit, 128-code window | at most 2 | 0.0469 (fs) | 0.1697 | 0.5388 (ff) | LSB | extracted | met |
+| `lin_offset` | Offset before correction: fit at the window centre less the ideal code | -40 to 40 | 0.241 (ff) | 3.699 | 7.035 (sf) | LSB | extracted | met |
+| `gain_tt` | Gain at tt, codes per LSB of input | at least 0 |  | 0.99338 |  |  | extracted | met |
+| `gain_ss` | Gain at ss, codes per LSB of input | at least 0 | 1.00395 (ss) |  |  |  | extracted | met |
+| `gain_ff` | Gain at ff, codes per LSB of input | at least 0 | 1.00139 (ff) |  |  |  | extracted | met |
+| `gain_sf` | Gain at sf, codes per LSB of input | at least 0 | 0.99539 (sf) |  |  |  | extracted | met |
+| `gain_fs` | Gain at fs, codes per LSB of input | at least 0 | 1.00571 (fs) |  |  |  | extracted | met |
+| `gain_ss_vs_tt` | gain_ss / gain_tt | 0.95 to 1.05 |  |  | 1.01064 (ss) |  | extracted | met |
+| `gain_ff_vs_tt` | gain_ff / gain_tt | 0.95 to 1.05 |  |  | 1.00806 (ff) |  | extracted | met |
+| `gain_sf_vs_tt` | gain_sf / gain_tt | 0.95 to 1.05 |  |  | 1.00202 (sf) |  | extracted | met |
+| `gain_fs_vs_tt` | gain_fs / gain_tt | 0.95 to 1.05 |  |  | 1.01241 (fs) |  | extracted | met |
+| `current_before` | Pixel supply current, ramp 50 mV above the crossing, over the crossing peak | at most 0.1 | 0.05561 (tt) | 0.05561 | 0.06415 (ff) |  | extracted | met |
+| `current_after` | Pixel supply current, ramp 50 mV below the crossing, over the crossing peak | at most 0.1 | 5.494e-06 (tt) | 5.494e-06 | 0.0001916 (fs) |  | extracted | met |
 | `write_once` | Share of 30 mismatch samples that fire exactly one write pulse (29 of 30 needed) | at least 0.966 | 1 (ss, mean of 30 samples) |  |  |  | extracted | met |
 | `write_code` | 1 where a one-pulse sample stores its crossing's Gray value within +-1 LSB (other samples count in write_once) | at least 1 | 1 |  | 1 |  | extracted | met |
-| `fpn` | Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 |  | 12.0354 (sigma of 30 samples) |  | LSB | extracted | met |
+| `fpn` | Midscale code spread over 30 mismatch samples at typical (1% of full scale) | at most 40.96 |  | 9.17073 (sigma of 30 samples) |  | LSB | extracted | met |
 | `retention` | Bits of a stored word read wrong after a 1 ms hold | at most 0 |  |  | 0 (ff) |  | extracted | met |
 | `noise` | Integration-node noise at 70 C, .noise plus kT/C, an estimate | at most 250 | 141.361 (ss, 70 C) | 150.167 (70 C) | 162.23 (ff, 70 C) | uV | schematic | met |
-| `energy` | Conversion energy less the Gray-bus drive, from the model | at most 0.6 |  | 0.44758 |  | nJ | model | met |
-| `mean_over_peak` | Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 |  | 0.01488 |  |  | model | met |
-| `model_match` | Model code against the transistor code at the same inputs, worst | at most 2 | 0 (ff) | 1 | 1 | LSB | model | met |
-| `main_typ` | Whole ramp at typical: word read through the column and sequencer less the ideal code | -40 to 40 |  | 3.31 |  | LSB | extracted | met |
+| `energy` | Conversion energy less the Gray-bus drive, from the model | at most 0.6 |  | 0.4498 |  | nJ | model | met |
+| `mean_over_peak` | Mean pixel current over a full-scale ramp over its peak, from the model | at most 0.1 |  | 0.01483 |  |  | model | met |
+| `model_match` | Model code against the transistor code at the same inputs, worst | at most 2 | 1 | 1 | 1 | LSB | model | met |
+| `main_typ` | Whole ramp at typical: word read through the column and sequencer less the ideal code | -40 to 40 |  | 3.61 |  | LSB | extracted | met |
 | `main_typ_read` | 1 where exactly one write pulse fired and the word read equals the bus at its edge | at least 1 |  | 1 |  |  | extracted | met |
-| `main_corners` | Whole chain over a ramp window at every corner: word read less the ideal code | -40 to 40 | 0.83 (ff) | 3.86 | 6.99 (sf) | LSB | extracted | met |
+| `main_corners` | Whole chain over a ramp window at every corner: word read less the ideal code | -40 to 40 | 0.83 (ff) | 3.78 | 7.37 (sf) | LSB | extracted | met |
 | `main_corners_read` | 1 where each frame's word, Gray 101010101010 and 010101010101, reads back as written | at least 1 | 1 | 1 | 1 |  | extracted | met |
-| `stability` | Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 68.728 (sf) | 77.524 | 81.823 (fs) | deg | extracted | met |
+| `stability` | Least phase margin over every feedback loop of the IP, each at its worst operating point | at least 45 | 68.638 (sf) | 77.458 | 81.772 (fs) | deg | extracted | met |
 | `logic_bench` | Checks failed by the sequencer's self-checking bench around the model | at most 0 |  | 0 |  |  | RTL | met |
 | `logic_reset` | Outputs unknown (X or Z) after reset in Icarus | at most 0 |  | 0 |  |  | RTL | met |
 | `flow_violations` | Routing, DRC and antenna violations left by the stock OpenROAD flow | at most 0 |  | 0 |  |  | flow | met |
@@ -119,13 +119,14 @@ Every figure is the sign-off run's. Min and max are taken over the corners or mi
 |---|---|---|---|---|---|---|---|---|
 | `overrange` | Ten times full-scale current: the last 32 codes and force store 4095 | 4095 to 4095 | 4095 | 4095 | 4095 |  | extracted | met |
 | `overrange_once` | That pixel fires exactly one write pulse, in force | at least 1 | 1 | 1 | 1 |  | extracted | met |
-| `dark_code` | A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | -40 to 40 | 0.948 (ff) | 4.062 | 7.833 (sf) | LSB | extracted | met |
+| `dark_code` | A dark pixel (0.05 V of swing) reads its own code near the pedestal: word less ideal | -40 to 40 | 1.259 (ff) | 4.348 | 7.232 (sf) | LSB | extracted | met |
 | `dark_read` | That pixel fires exactly one write pulse, in convert, and the word read equals the bus at WRT's fall | at least 1 | 1 | 1 | 1 |  | extracted | met |
 | `lin_once` | Each of the five linearity inputs fires exactly one write pulse, in convert | at least 1 | 1 | 1 | 1 |  | extracted | met |
 | `fpn_once` | Each FPN sample fires exactly one write pulse, in convert, so its code is its crossing's | at least 1 | 1 |  | 1 |  | extracted | met |
 | `window_once` | The window's pixel fires exactly one write pulse, in convert | at least 1 | 1 | 1 | 1 |  | extracted | met |
-| `bright_code` | A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | -40 to 40 | 0.62 (ff) | 4.31 | 7.21 (sf) | LSB | extracted | met |
+| `bright_code` | A bright pixel (0.8 V swing, VX far above VREF after AD) writes its own code: word less ideal | -40 to 40 | 0.9 (ff) | 3.59 | 7.63 (sf) | LSB | extracted | met |
 | `bright_once` | That pixel fires exactly one write pulse, in convert (not at RLAT's fall) | at least 1 | 1 | 1 | 1 |  | extracted | met |
+| `supply_swing` | Integrated swing at 1.6 V against 1.98 V, 1 to 15.6 nA, dark subtracted: worst difference | at most 5 | 0.134 (ss, 0 C) | 0.38 (70 C) | 1.895 (ff, 70 C) | % | extracted | met |
 
 ## Timing
 
@@ -146,8 +147,8 @@ EN rises in the last cycles of integrate, earlier than the 2 cycles before AZ op
 
 | Measured | Min | Max | Bench |
 |---|---|---|---|
-| WRT pulse width, ns | 29.361 (ff) | 52.956 (ss) | window |
-| Read margin, the capture edge less the last OUT edge after RD rises, ns | 744.38 (ss) | 767.97 (ff) | frame |
+| WRT pulse width, ns | 27.928 (ff) | 52.336 (ss) | window |
+| Read margin, the capture edge less the last OUT edge after RD rises, ns | 744.6 (ss) | 767.97 (ff) | frame |
 
 ## Plots
 

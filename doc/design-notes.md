@@ -466,6 +466,9 @@ verdicts.
       from C_MOS's VSS well, tied to INT by the INT column's track and to VDD by a drop onto the
       upper p row's tap. The core is 37.7 x 36.35 um (1370.4 um2, was 1298.8; signoff run
       signoff/kp_pixel.toml, DRC and LVS clean).
+    At park AD falls and AZ closes on VX, and the larger p half's charge now lifts VX further
+    first: VREF's source peaks at 8.6 uA at ss (frame at ss, clean-clone run of commit b56ccb7)
+    against 5.3 uA before (frame at ss on commit 493e92d), after the word is stored.
     On the extracted core the supply row's worst is now 1.90 % (ff 70 C) and at most 0.38 %
     elsewhere (signoff sim at tt, ss and ff, 0 and 70 C, on the working tree of commit 493e92d
     with this note's fix); the skewed fs corner at 1.6 V and 70 C, which the specification does not
@@ -494,8 +497,9 @@ verdicts.
 
 - The drawn core is 37.7 x 34.5 um (1299 um2) against a 30 x 30 um plan (note 52, signoff/pending).
 - A firing pixel kicks VREF by 4.5-6.5 mV through its 1 kOhm source (comp_window at the crossed
-  corners, commit fa67468; 0.4-2.1 mV before the step control of note 55 resolved the spike): to
-  check with a column of pixels sharing VREF.
+  corners, commit fa67468; 0.4-2.1 mV before the step control of note 55 resolved the spike), and
+  AZ closing on VX at park by up to 8.6 mV at ss (note 65): to check with a column of pixels
+  sharing VREF.
 - A stored '0' rises 28-98 mV while its bus line steps from VBL to VDDB (mem_rw at the crossed
   corners), through the write device's overlap: harmless against the read's threshold.
 - The clamp's first dip reaches 0.003 V at ten times full scale and -0.12 V at a hundred times at
