@@ -466,9 +466,10 @@ verdicts.
       from C_MOS's VSS well, tied to INT by the INT column's track and to VDD by a drop onto the
       upper p row's tap. The core is 37.7 x 36.35 um (1370.4 um2, was 1298.8; signoff run
       signoff/kp_pixel.toml, DRC and LVS clean).
-    At park AD falls and AZ closes on VX, and the larger p half's charge now lifts VX further
-    first: VREF's source peaks at 8.6 uA at ss (frame at ss, clean-clone run of commit b56ccb7)
-    against 5.3 uA before (frame at ss on commit 493e92d), after the word is stored.
+    At park, where AD falls and AZ closes on VX, VREF's source now peaks at 8.6 uA at ss (frame at
+    ss, clean-clone run of commit b56ccb7) against 5.3 uA before (frame at ss on commit 493e92d),
+    after the word is stored; the charge that the larger p half leaves on INT as it turns off is
+    the likely cause, not checked on its own.
     On the extracted core the supply row's worst is now 1.90 % (ff 70 C) and at most 0.38 %
     elsewhere (signoff sim at tt, ss and ff, 0 and 70 C, on the working tree of commit 493e92d
     with this note's fix); the skewed fs corner at 1.6 V and 70 C, which the specification does not
