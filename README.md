@@ -46,9 +46,10 @@ standard-cell view is at 1.95 V and -40 C, 30 mV below the IP's top supply.
 
 ## Results
 
-From one `.ci/run` on a clean clone of commit b56ccb7, 2026-12-21, 8 cores, CI=true, no HOME,
-which exited 0: `make test` and then `make datasheet` took 39.1 minutes and 167.5 core-minutes,
+From one `.ci/run` on a clean clone of commit 6fdd9f2, 2026-12-21, 8 cores, CI=true, no HOME,
+which exited 0: `make test` and then `make datasheet` took 47.1 minutes and 223.8 core-minutes,
 against the project's CI budget of 30 minutes and 150 core-minutes (signoff/pending, ci_time).
+The run of commit b56ccb7 (39.1 minutes, 167.5 core-minutes) gave the same table.
 `signoff run signoff/kp_pixel.toml` ended SIGNOFF PASS: the drawn core has no DRC error, matches
 its schematic in LVS, and the largest coupling from a bus line to VX in its extraction is 0 fF
 (area 1370 um2). `signoff run signoff/kaipix.toml` ended SIGNOFF PASS; its table, as signoff wrote

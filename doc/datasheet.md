@@ -1,6 +1,6 @@
 # Kaipix datasheet
 
-scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit b56ccb7. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (26 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
+scripts/datasheet.py (`make datasheet`) writes this file from the sign-off runs in build/signoff/kaipix and build/signoff/kp_pixel, both made on commit 6fdd9f2. A run's commit is the newest one older than the run whose files equal the committed inputs that the run recorded (26 and 6 files). The model's curves come from the model bench's runs in build/signoff/kaipix/spec/model at tt, ss, ff, sf and fs. Edit the script and rerun it, not this file.
 
 ## Design
 
