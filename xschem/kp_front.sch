@@ -16,6 +16,30 @@ alone cannot reach in 2 us at ss and sf; off, its gate is
 T {local inverter RST_N to RST;
 L 0.35: the device held off
 leaks little at ff 70 C} -740 -40 0 0 0.2 0.2 {}
+T {C_MOS: pfet_hvt in accumulation, 59 um2, 420-490 fF;
+C(V) within 14 % over 0.45-1.45 V at every corner.
+No varactor: its model's inner node made the
+operating point singular.} -20 150 0 0 0.2 0.2 {}
+T {clamp trip inverter, supplied from VAB: conducts only
+while INT < VAB - |Vtp|; 2:1 with M5 sets the trip,
+INT settles at 0.31-0.40 V over corners.
+L = 1: its gain with MC sets the loop's crossover} 20 -390 0 0 0.2 0.2 {}
+T {MC: CG made the clamp loop's dominant pole; with the
+keep-alive over 60 deg at any clamped current, and small
+so that CG slews up fast on an over-range step} 200 -40 0 0 0.2 0.2 {}
+T {keep-alive: MB, a 16:1 copy of M5 (two fingers about one
+INT drain), diode-connected, switched to VSS by MS while CG
+is up. M3 then carries at least 16 times the inverter's own
+current, so INT's pole (M3's gm over C_INT) keeps its ratio
+to the crossover (the inverter's gm over MC) at any clamped
+current, none included. Off, MB floats and adds little
+capacitance to INT; its diffusions leak about 2.3 pA at ff 70 C} 240 60 0 0 0.2 0.2 {}
+T {MS: off (CG at VSS) while INT is above the trip. L 2: longer
+leaks less from INT through MB, shorter dips less on an
+over-range step; the loop's margin hardly moves with it} 240 260 0 0 0.2 0.2 {}
+T {clamp follower: lvt, minimum, little charge on CG;
+Vgs = -INT (off) above the trip} 420 -260 0 0 0.2 0.2 {}
+T {C_S: 12.2 x 12.2 um, 264-307 fF; top plate c0 on VX} 560 -110 0 0 0.2 0.2 {}
 C {iopin.sym} -760 -480 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -760 360 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -760 160 0 1 {name=p3 lab=DET}
