@@ -353,6 +353,8 @@ set prowa [seq 1.0 0.4 [list \
     [list MW3P $p 1 0.35 {WRT WB VDD}] [list MD3P $p 0.42 0.35 {VDD DL2 QDB}] \
     [list MP2P $p 0.42 0.35 {VDD QDB PK}] [list SM4 $p 0.42 0.15 {ADB AD VDD} kp_sample] \
     [list SM2 pfet_01v8_lvt 4 1.3 {INT ADB RAMP} kp_sample {} 3]]]
+# FM4 keeps a 2 um slot so that its CG diffusion clears DL2's track and its VAB stub clears
+# WN's stubs in the channel below
 set prowb [seq 1.0 0.4 [list \
     [list ML1 $p 0.84 0.35 {VDD SET LA}] [list ML2 $p 0.84 0.35 {LA FORCE LB}] \
     [list ML3 $p 0.84 0.35 {LB Q QB}] [list ML7 $p 0.84 0.35 {VDD RLAT LC}] \
